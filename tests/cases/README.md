@@ -1,0 +1,3 @@
+# Test cases
+
+The `.txt` files here were written by `tests/make_cases.py` and can be rewritten with `python tests/make_cases.py`. `test_read.py` checks that the files still match the generator. They are short ngspice `wrdata` files (eight outputs and `i(vdd)`, twelve rows) with one defect each, plus the clean `short.txt` they are cut from. Longer waveforms for the phase, settle and command tests are made by the generator at test time and are not stored.
