@@ -1,0 +1,27 @@
+"""Trim search of the coarse code at fine code 8, shared by the benches."""
+
+from .bench import phases, simulate, trim_values
+from .search import search_code
+
+TARGET_MHZ = 300.0
+FINE_MID = 8
+SEARCH_NS = 16
+SEARCH_START_NS = 4
+SEARCH_CYCLES = 2
+SEARCH_RUNS = 4
+
+# first guesses of the secant, from the frequency plan at the typical corner
+FIRST_CODE = 10
+SECOND_CODE = 14
+
+
+def search_coarse(template, environment, fine=FINE_MID, tag="search"):
+    """Coarse code nearest 300 MHz at the given fine code, and the table of runs."""
+
+    def measure(code):
+        output = simulate(template, environment, f"{tag}_c{code}_f{fine}",
+                          {**trim_values(code, fine), "tstop": f"{SEARCH_NS}n"})
+        return phases(output, environment.vdd, SEARCH_START_NS * 1e-9, min_cycles=SEARCH_CYCLES).f_mhz
+
+    return search_code(measure, TARGET_MHZ, 0, 31, first=FIRST_CODE, second=SECOND_CODE,
+                       max_runs=SEARCH_RUNS)
