@@ -8,7 +8,7 @@ vhost vddhost 0 pwl(0 {vdd*ramp_from} {tramp} {vdd})
 vload vddff 0 {vdd}
 
 * reference current, a host mirror of 10 Meg output resistance behind 100 fF of pad
-iref vddhost iref 10u
+iref vddhost iref {iref}
 rref vddhost iref 10meg
 cref iref 0 100f
 

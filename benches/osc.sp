@@ -1,6 +1,6 @@
 * AUCRO osc bench: eight phases at one trim code
 * bench parameters
-.param c0=0 c1=0 c2=1 c3=1 c4=0 f0=0 f1=0 f2=0 f3=1 tstop=30n
+.param c0=0 c1=0 c2=1 c3=1 c4=0 f0=0 f1=0 f2=0 f3=1 tstop=30n iref=10u
 .param ramp_from=1 tramp=1n en_from=1 ten=10p tedge=100p
 .options num_threads=1
 .include BENCH_DIR/fixture.spice
@@ -9,7 +9,7 @@
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd} v(xdut.n2)=0 v(xdut.n3)={vdd}
 + v(xdut.n4)={vdd} v(xdut.n5)=0 v(xdut.n6)={vdd} v(xdut.n7)=0
 
-.tran 2p {tstop}
+.tran 10p {tstop}
 
 .control
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vsupply)

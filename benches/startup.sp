@@ -1,6 +1,6 @@
 * AUCRO startup bench: enable from power-down, cleared or skewed, or a supply ramp
 * bench parameters
-.param c0=0 c1=0 c2=0 c3=0 c4=0 f0=0 f1=0 f2=0 f3=0 tstop=80n skew=0 ramp_from=1 tramp=1n en_from=0 ten=10p tedge=100p
+.param c0=0 c1=0 c2=0 c3=0 c4=0 f0=0 f1=0 f2=0 f3=0 tstop=80n skew=0 ramp_from=1 tramp=1n en_from=0 ten=10p tedge=100p iref=10u
 .options num_threads=1
 .include BENCH_DIR/fixture.spice
 
@@ -24,7 +24,7 @@
 + v(xdut.xcore.latchn6)=0 v(xdut.xcore.head7)=0 v(xdut.xcore.loopp7)=0 v(xdut.xcore.loopn7)=0
 + v(xdut.xcore.foot7)=0 v(xdut.xcore.latchp7)=0 v(xdut.xcore.latchn7)=0
 
-.tran 2p {tstop}
+.tran 10p {tstop}
 
 .control
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdut.run) v(en)

@@ -1,15 +1,8 @@
+from _devices import inverter
+
 NAME = "aucro_buf"
 
 PINS = [("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("out", "out")]
-
-
-def inverter(tag, node_in, node_out, wn, wp, why):
-    return [
-        dict(name=f"MP{tag}", model="pfet_01v8", d=node_out, g=node_in, s="vdd", b="vdd", W=wp, L=0.15, nf=1,
-             mult=1, why=why),
-        dict(name=f"MN{tag}", model="nfet_01v8", d=node_out, g=node_in, s="vss", b="vss", W=wn, L=0.15, nf=1,
-             mult=1, why=why),
-    ]
 
 
 # The true and complement paths are identical and cross-coupled at each level,

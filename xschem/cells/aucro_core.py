@@ -1,3 +1,5 @@
+from _devices import mos
+
 NAME = "aucro_core"
 
 PINS = [("vdd", "inout"), ("vss", "inout"), ("icoarse", "in"), ("ifine", "in"), ("run", "in"), ("runb", "in")] + [
@@ -5,8 +7,8 @@ PINS = [("vdd", "inout"), ("vss", "inout"), ("icoarse", "in"), ("ifine", "in"), 
 ]
 
 # Starving devices are sized for matching first (area), then for Vdsat at the
-# largest code. The references are four stage devices wide, so the DACs run
-# at four times the stage current and the gate lines settle four times faster.
+# largest code. Each reference is as wide as all the devices it drives, so the
+# DACs run at eight times the stage current and the gate lines settle fast.
 LOOP_N = dict(W=6.0, L=2.0)
 LOOP_P = dict(W=20.0, L=1.5)
 FINE_N = dict(W=1.0, L=1.0)
@@ -18,10 +20,6 @@ FINE_RATIO = 16
 
 # nodes that park high, a snapshot of the running mode
 PARK_HIGH = (1, 3, 4, 6)
-
-
-def mos(name, model, d, g, s, b, W, L, mult=1, why=""):
-    return dict(name=name, model=model, d=d, g=g, s=s, b=b, W=W, L=L, nf=1, mult=mult, why=why)
 
 
 DEVICES = [

@@ -1,0 +1,65 @@
+from _devices import inverter, mim, nmos, pmos, resistor
+
+NAME = "aucro_bias"
+
+PINS = [("vdd", "inout"), ("vss", "inout"), ("iref", "in"), ("en", "in"), ("vbp", "out"),
+        ("vbpc", "out"), ("on", "out"), ("onb", "out"), ("run", "out"), ("runb", "out")]
+
+# The DAC units are scaled copies of the mirror branch devices, which carry
+# 5 uA each.
+UNIT = dict(W=4.0, L=1.0)
+CASCODE = dict(W=4.0, L=0.5)
+REFERENCE = dict(W=4.0, L=2.0)
+
+# About 400 kOhm and 3.5 pF with the DAC gates put the corner near 110 kHz,
+# a decade below the 1 MHz offset of the noise row.
+FILTER_SEGMENTS = 4
+SEGMENT_L = 110.0
+
+DEVICES = [
+    # reference and its copies
+    nmos("MNR", "iref", "iref", "vss", **REFERENCE,
+         why="iref diode, long for low gm/I and matching"),
+    nmos("MNA", "vbpraw", "iref", "vss", **REFERENCE,
+         why="10 uA into the PMOS mirror branch"),
+    nmos("MNK", "vbpc", "iref", "vss", **REFERENCE,
+         why="10 uA into the cascode gate diode"),
+
+    # PMOS mirror branch, a copy of two DAC units with their cascode
+    pmos("MPA", "mirror", "vbpraw", "vdd", **UNIT, mult=2,
+         why="two DAC units"),
+    pmos("MPAC", "vbpraw", "vbpc", "mirror", **CASCODE, mult=2,
+         why="two DAC cascodes, so the branch sees the DAC drain voltage"),
+    pmos("MPK", "vbpc", "vbpc", "vdd", W=1.0, L=1.0,
+         why="cascode gate diode, W/L of 1 leaves the units about 0.1 V over Vdsat"),
+
+    # gate line filter
+    mim("CF", "vdd", "vbp", W=30.0, L=30.0, why="filter capacitor, 1.9 pF, tied to vdd like the gates"),
+    mim("CK", "vdd", "vbpc", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
+
+    # The filter is bypassed while run is low, so that power-up and the DAC
+    # switch-on at enable are not slowed by the 40 us time constant.
+    nmos("MNBY", "vbpraw", "runb", "vbp", 1.0, 0.15, why="filter bypass, ohms against 400 kOhm"),
+    pmos("MPBY", "vbpraw", "run", "vbp", 1.0, 0.15, why="filter bypass, ohms against 400 kOhm"),
+
+    # start-up timer, charged from the reference so that run stays low without iref
+    pmos("MPT", "charge", "vbpraw", "vdd", **UNIT, why="timer current, 5 uA"),
+    pmos("MPTS", "timer", "onb", "charge", 1.0, 0.15, why="timer switch"),
+    nmos("MNTR", "timer", "onb", "vss", 1.0, 0.15, why="timer reset while en is low"),
+    mim("CT", "timer", "vss", W=7.0, L=7.0,
+        why="timer capacitor, 100 fF reaches the threshold in about 18 ns at 5 uA"),
+]
+
+DEVICES += [resistor(f"RF{k}", "vbpraw" if k == 0 else f"filter{k}",
+                     "vbp" if k == FILTER_SEGMENTS - 1 else f"filter{k + 1}", SEGMENT_L,
+                     why="filter segment, about 100 kOhm")
+            for k in range(FILTER_SEGMENTS)]
+
+# enable and run drivers
+DEVICES += (
+    inverter("E", "en", "onb", 1.0, 2.0, "DAC switches and timer")
+    + inverter("ON", "onb", "on", 1.0, 2.0, "DAC switches")
+    + inverter("TH", "timer", "waiting", 0.42, 0.42, "timer threshold, long to limit crowbar current", length=0.5)
+    + inverter("RN", "waiting", "run", 2.0, 4.0, "run line, 16 switches and 24 fF of wire")
+    + inverter("RB", "run", "runb", 2.0, 4.0, "runb line, 8 switches and 24 fF of wire")
+)

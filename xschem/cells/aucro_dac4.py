@@ -1,0 +1,46 @@
+from _devices import inverter, nmos, pmos
+
+NAME = "aucro_dac4"
+
+BITS = 4
+PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
+        + [(f"f{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
+
+# A fine unit is an eighth of a bias mirror device (0.63 uA). Units are steered to
+# iout while their bit is 0, so latch current falls and frequency rises with
+# code, and the mirror load stays the same at every code.
+UNIT = dict(W=0.5, L=1.0)
+CASCODE = dict(W=0.5, L=0.5)
+BASE = dict(W=4.0, L=1.0)
+BASE_CASCODE = dict(W=4.0, L=0.5)
+BASE_UNITS = 3
+
+DEVICES = [
+    # output and dump switches below the cascodes, off in power-down
+    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 25 uA"),
+    pmos("MPON", "iout", "onb", "output", 2.0, 0.15, why="output switch, PMOS half"),
+    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, 5 uA to vss"),
+
+    pmos("MPB", "base", "vbp", "vdd", **BASE, mult=BASE_UNITS,
+         why="base, 15 uA of latch current at code 15"),
+    pmos("MPBC", "output", "vbpc", "base", **BASE_CASCODE, mult=BASE_UNITS,
+         why="base cascode"),
+]
+
+for k in range(BITS):
+    units = 2 ** k
+    DEVICES += [
+        pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
+             why=f"bit {k}, {units} fine unit{'s' if units > 1 else ''}"),
+        pmos(f"MPO{k}", "output", f"out{k}", f"unit{k}", **CASCODE, mult=units,
+             why=f"bit {k} cascode to iout"),
+        pmos(f"MPD{k}", "dump", f"dump{k}", f"unit{k}", **CASCODE, mult=units,
+             why=f"bit {k} cascode to vss"),
+
+        # steering by the cascode gates, one at vbpc and the other at vdd
+        nmos(f"MNO{k}", f"out{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
+        pmos(f"MPO{k}G", f"out{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
+        nmos(f"MND{k}", f"dump{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
+        pmos(f"MPD{k}G", f"dump{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
+    ]
+    DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, static")

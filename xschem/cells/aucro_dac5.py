@@ -1,0 +1,42 @@
+from _devices import nmos, pmos
+
+NAME = "aucro_dac5"
+
+BITS = 5
+PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
+        + [(f"c{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
+
+# A unit is 1.4 bias mirror devices wide (7 uA). The span is wide because
+# the ring needs about 1.5 times the current at ss_n40C_1v62 for the same
+# frequency as at tt_27C_1v80.
+UNIT = dict(W=5.6, L=1.0)
+CASCODE = dict(W=5.6, L=0.5)
+BASE_UNITS = 13
+
+DEVICES = [
+    # The output switch sits below the cascodes, where its drop costs headroom
+    # but no accuracy. A switch in the sources would take Vgs from the units.
+    nmos("MNON", "iout", "on", "output", 8.0, 0.15, why="output switch, 60 mV at 310 uA at ss"),
+    pmos("MPON", "iout", "onb", "output", 8.0, 0.15, why="output switch, PMOS half"),
+
+    pmos("MPB", "base", "vbp", "vdd", **UNIT, mult=BASE_UNITS,
+         why="base, 91 uA puts code 0 below the range"),
+    pmos("MPBC", "output", "vbpc", "base", **CASCODE, mult=BASE_UNITS,
+         why="base cascode"),
+]
+
+for k in range(BITS):
+    units = 2 ** k
+    DEVICES += [
+        pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
+             why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 7 uA"),
+        pmos(f"MPC{k}", "output", f"gate{k}", f"unit{k}", **CASCODE, mult=units,
+             why=f"bit {k} cascode, switched at its gate"),
+
+        # the cascode gate goes to vbpc when the bit is set and to vdd when not,
+        # so no switch sits in the output path
+        nmos(f"MNG{k}", f"gate{k}", f"c{k}", "vbpc", 0.42, 0.15,
+             why="gate switch, static"),
+        pmos(f"MPG{k}", f"gate{k}", f"c{k}", "vdd", 0.42, 0.15,
+             why="gate pull-up, static"),
+    ]
