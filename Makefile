@@ -24,3 +24,27 @@ build/netlists/%.spice: xschem/cells/%.py $(CELL_HELPERS) $(SCHEMATIC_TOOLS)
 	$(XSCHEM) -r -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 		-o $(@D) -N $(@F) xschem/$*.sch
 	$(PYTHON) xschem/check_netlist.py $< $@
+
+# main job: the osc bench at the typical corner
+.DEFAULT_GOAL := osc
+SIGNOFF_CONFIG := signoff/aucro.toml
+
+.PHONY: osc headroom park test check
+osc: netlists
+	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
+
+# largest DAC currents at the slow, cold, low-supply corner
+headroom: netlists
+	signoff sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --out build/signoff/headroom
+
+# ring parked with iref open
+park: netlists
+	signoff sim $(SIGNOFF_CONFIG) park --corner tt_27C_1v80 --samples 0 --out build/signoff/park
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# the whole check of CI
+check: netlists test
+	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status

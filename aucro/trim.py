@@ -5,14 +5,14 @@ from .search import search_code
 
 TARGET_MHZ = 300.0
 FINE_MID = 8
-SEARCH_NS = 16
-SEARCH_START_NS = 4
+SEARCH_NS = 18
+SEARCH_START_NS = 8
 SEARCH_CYCLES = 2
 SEARCH_RUNS = 4
 
 # first guesses of the secant, from the frequency plan at the typical corner
-FIRST_CODE = 10
-SECOND_CODE = 14
+FIRST_CODE = 11
+SECOND_CODE = 13
 
 
 def search_coarse(template, environment, fine=FINE_MID, tag="search"):

@@ -10,8 +10,8 @@ from aucro.bench import cpu_seconds, main, phases, simulate, trim_values  # noqa
 from aucro.trim import FINE_MID, search_coarse  # noqa: E402
 
 DECK = Path(__file__).with_name("osc.sp")
-RUN_NS = 20
-START_NS = 8
+RUN_NS = 24
+START_NS = 10
 
 
 def frequency(environment, coarse, fine):

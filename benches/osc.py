@@ -11,7 +11,7 @@ from aucro.trim import FINE_MID, search_coarse  # noqa: E402
 
 DECK = Path(__file__).with_name("osc.sp")
 FINAL_NS = 30
-FINAL_START_NS = 10
+FINAL_START_NS = 12
 
 
 def osc(environment):

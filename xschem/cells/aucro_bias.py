@@ -8,8 +8,8 @@ PINS = [("vdd", "inout"), ("vss", "inout"), ("iref", "in"), ("en", "in"), ("vbp"
 # The DAC units are scaled copies of the mirror branch devices, which carry
 # 5 uA each.
 UNIT = dict(W=4.0, L=1.0)
-CASCODE = dict(W=4.0, L=0.5)
-REFERENCE = dict(W=4.0, L=2.0)
+CASCODE = dict(W=8.0, L=0.35)
+REFERENCE = dict(W=8.0, L=2.0)
 
 # About 400 kOhm and 3.5 pF with the DAC gates put the corner near 110 kHz,
 # a decade below the 1 MHz offset of the noise row.
@@ -30,12 +30,15 @@ DEVICES = [
          why="two DAC units"),
     pmos("MPAC", "vbpraw", "vbpc", "mirror", **CASCODE, mult=2,
          why="two DAC cascodes, so the branch sees the DAC drain voltage"),
-    pmos("MPK", "vbpc", "vbpc", "vdd", W=1.0, L=1.0,
-         why="cascode gate diode, W/L of 1 leaves the units about 0.1 V over Vdsat"),
+    pmos("MPK", "vbpc", "vbpc", "vdd", W=2.0, L=1.0,
+         why="cascode gate diode, leaves the units 50 mV over Vdsat at ss and -40 C"),
 
     # gate line filter
-    mim("CF", "vdd", "vbp", W=30.0, L=30.0, why="filter capacitor, 1.9 pF, tied to vdd like the gates"),
-    mim("CK", "vdd", "vbpc", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
+    # The gate caps go to vss, so that a supply ramp leaves the gates low and
+    # the diodes start hard. Tied to vdd they follow the ramp and only the
+    # 10 uA sinks can pull them back, which takes about 200 ns.
+    mim("CF", "vbp", "vss", W=30.0, L=30.0, why="filter capacitor, 1.9 pF"),
+    mim("CK", "vbpc", "vss", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
 
     # The filter is bypassed while run is low, so that power-up and the DAC
     # switch-on at enable are not slowed by the 40 us time constant.

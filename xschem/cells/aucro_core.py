@@ -13,8 +13,8 @@ LOOP_N = dict(W=6.0, L=2.0)
 LOOP_P = dict(W=20.0, L=1.5)
 FINE_N = dict(W=1.0, L=1.0)
 FINE_P = dict(W=2.0, L=1.0)
-TRACK_N = dict(W=0.9, L=2.0)
-TRACK_P = dict(W=3.0, L=1.5)
+TRACK_N = dict(W=1.1, L=2.0)
+TRACK_P = dict(W=3.6, L=1.5)
 REFERENCE_RATIO = 8
 FINE_RATIO = 16
 
@@ -65,13 +65,13 @@ for i in range(8):
         mos(f"MPLF{i}", "pfet_01v8", f"latchp{i}", "vpf", "vdd", "vdd", **FINE_P,
             why="latch starving, fine share"),
         mos(f"MPLC{i}", "pfet_01v8", f"latchp{i}", "vpc", "vdd", "vdd", **TRACK_P,
-            why="latch starving, 0.15 of the loop so alpha tracks coarse"),
+            why="latch starving, 0.18 of the loop so alpha tracks coarse"),
         mos(f"MPL{i}", "pfet_01v8", node_out, node_in, f"latchp{i}", "vdd", W=1.0, L=0.15,
             why="latch inverter, half the loop inverter"),
         mos(f"MNL{i}", "nfet_01v8", node_out, node_in, f"latchn{i}", "vss", W=0.5, L=0.15,
             why="latch inverter, half the loop inverter"),
         mos(f"MNLC{i}", "nfet_01v8", f"latchn{i}", "icoarse", "vss", "vss", **TRACK_N,
-            why="latch starving, 0.15 of the loop so alpha tracks coarse"),
+            why="latch starving, 0.18 of the loop so alpha tracks coarse"),
         mos(f"MNLF{i}", "nfet_01v8", f"latchn{i}", "ifine", "vss", "vss", **FINE_N,
             why="latch starving, fine share"),
     ]

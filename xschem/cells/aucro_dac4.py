@@ -6,23 +6,24 @@ BITS = 4
 PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
         + [(f"f{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
 
-# A fine unit is an eighth of a bias mirror device (0.63 uA). Units are steered to
-# iout while their bit is 0, so latch current falls and frequency rises with
-# code, and the mirror load stays the same at every code.
-UNIT = dict(W=0.5, L=1.0)
-CASCODE = dict(W=0.5, L=0.5)
+# A fine unit is 0.035 bias mirror devices (0.18 uA), about 0.2% of
+# frequency near 300 MHz. Units are steered to iout while their bit is 0, so
+# latch current falls and frequency rises with code, and the mirror load
+# stays the same at every code.
+UNIT = dict(W=0.42, L=3.0)
+CASCODE = dict(W=0.42, L=0.35)
 BASE = dict(W=4.0, L=1.0)
-BASE_CASCODE = dict(W=4.0, L=0.5)
-BASE_UNITS = 3
+BASE_CASCODE = dict(W=8.0, L=0.35)
+BASE_UNITS = 1
 
 DEVICES = [
     # output and dump switches below the cascodes, off in power-down
-    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 25 uA"),
+    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 15 uA"),
     pmos("MPON", "iout", "onb", "output", 2.0, 0.15, why="output switch, PMOS half"),
     nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, 5 uA to vss"),
 
     pmos("MPB", "base", "vbp", "vdd", **BASE, mult=BASE_UNITS,
-         why="base, 15 uA of latch current at code 15"),
+         why="base, small so that the latch current follows coarse"),
     pmos("MPBC", "output", "vbpc", "base", **BASE_CASCODE, mult=BASE_UNITS,
          why="base cascode"),
 ]

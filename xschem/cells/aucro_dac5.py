@@ -6,21 +6,20 @@ BITS = 5
 PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
         + [(f"c{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
 
-# A unit is 1.4 bias mirror devices wide (7 uA). The span is wide because
-# the ring needs about 1.5 times the current at ss_n40C_1v62 for the same
-# frequency as at tt_27C_1v80.
-UNIT = dict(W=5.6, L=1.0)
-CASCODE = dict(W=5.6, L=0.5)
-BASE_UNITS = 13
+# A unit is the bias mirror device (5 uA), which keeps the coarse step near
+# 300 MHz at about 2.5% at tt_27C_1v80.
+UNIT = dict(W=4.0, L=1.0)
+CASCODE = dict(W=8.0, L=0.35)
+BASE_UNITS = 19
 
 DEVICES = [
     # The output switch sits below the cascodes, where its drop costs headroom
     # but no accuracy. A switch in the sources would take Vgs from the units.
-    nmos("MNON", "iout", "on", "output", 8.0, 0.15, why="output switch, 60 mV at 310 uA at ss"),
-    pmos("MPON", "iout", "onb", "output", 8.0, 0.15, why="output switch, PMOS half"),
+    pmos("MPON", "iout", "onb", "output", 40.0, 0.15, why="output switch, 60 mV at 250 uA at ss"),
+    nmos("MNON", "iout", "on", "output", 8.0, 0.15, why="output switch, NMOS half for the fast corner"),
 
     pmos("MPB", "base", "vbp", "vdd", **UNIT, mult=BASE_UNITS,
-         why="base, 91 uA puts code 0 below the range"),
+         why="base, 95 uA puts 300 MHz near code 12"),
     pmos("MPBC", "output", "vbpc", "base", **CASCODE, mult=BASE_UNITS,
          why="base cascode"),
 ]
@@ -29,7 +28,7 @@ for k in range(BITS):
     units = 2 ** k
     DEVICES += [
         pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
-             why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 7 uA"),
+             why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 5 uA"),
         pmos(f"MPC{k}", "output", f"gate{k}", f"unit{k}", **CASCODE, mult=units,
              why=f"bit {k} cascode, switched at its gate"),
 
