@@ -208,15 +208,15 @@ def _duty(rises, falls, starts, name):
     return float(np.mean(high / np.diff(rises)) * 100.0)
 
 
-def check_arrays(time, outputs, names=PHASE_NAMES):
-    """Return time and the eight outputs as float arrays after shape and NaN checks."""
+def check_arrays(time, outputs, names=PHASE_NAMES, count=PHASES):
+    """Return time and the count outputs (eight by default) as float arrays after shape and NaN checks."""
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or len(time) < 2:
         raise MeasurementError("time must be a 1-D array of at least two points")
     if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
         raise MeasurementError("time must be finite and strictly increasing")
-    if len(outputs) != PHASES or len(names) != PHASES:
-        raise MeasurementError(f"expected {PHASES} outputs, got {len(outputs)}")
+    if len(outputs) != count or len(names) != count:
+        raise MeasurementError(f"expected {count} outputs, got {len(outputs)}")
     arrays = []
     for name, values in zip(names, outputs):
         values = np.asarray(values, dtype=float)
@@ -279,3 +279,20 @@ def check_vdd(vdd):
     if not (np.isfinite(vdd) and vdd > 0):
         raise MeasurementError(f"vdd must be a positive voltage, got {vdd}")
     return vdd
+
+
+def output_frequency_mhz(time, values, vdd, start=0.0, name="ph0"):
+    """Mean frequency of one output over its whole periods after start, in MHz.
+
+    A quick figure for trim searches, which judges neither order nor spacing.
+    The output must swing below 10 % and above 90 % of vdd after start and
+    rise at least twice there.
+    """
+    time, (values,) = check_arrays(time, [values], (name,), count=1)
+    vdd = check_vdd(vdd)
+    check_swing(time, [values], (name,), vdd, start, time[-1])
+    rises = rising_edges(time, values, vdd / 2)
+    rises = rises[rises >= start]
+    if len(rises) < 2:
+        raise MeasurementError(f"{name} rises {len(rises)} times after {start * 1e9:.3f} ns, at least 2 needed")
+    return float((len(rises) - 1) / (rises[-1] - rises[0]) * 1e-6)

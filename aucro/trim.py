@@ -1,18 +1,19 @@
 """Trim search of the coarse code at fine code 8, shared by the benches."""
 
-from .bench import phases, simulate, trim_values
+from .bench import simulate, trim_values
+from .phases import output_frequency_mhz
+from .wrdata import read_wrdata
 from .search import search_code
 
 TARGET_MHZ = 300.0
 FINE_MID = 8
-SEARCH_NS = 18
+SEARCH_NS = 22
 SEARCH_START_NS = 8
-SEARCH_CYCLES = 2
 SEARCH_RUNS = 4
 
 # first guesses of the secant, from the frequency plan at the typical corner
-FIRST_CODE = 11
-SECOND_CODE = 13
+FIRST_CODE = 8
+SECOND_CODE = 10
 
 
 def search_coarse(template, environment, fine=FINE_MID, tag="search"):
@@ -21,7 +22,9 @@ def search_coarse(template, environment, fine=FINE_MID, tag="search"):
     def measure(code):
         output = simulate(template, environment, f"{tag}_c{code}_f{fine}",
                           {**trim_values(code, fine), "tstop": f"{SEARCH_NS}n"})
-        return phases(output, environment.vdd, SEARCH_START_NS * 1e-9, min_cycles=SEARCH_CYCLES).f_mhz
+        # ph0 alone is enough to steer the search, the final run judges all eight
+        time, columns = read_wrdata(output, ["v(ph0)"])
+        return output_frequency_mhz(time, columns["v(ph0)"], environment.vdd, SEARCH_START_NS * 1e-9)
 
     return search_code(measure, TARGET_MHZ, 0, 31, first=FIRST_CODE, second=SECOND_CODE,
                        max_runs=SEARCH_RUNS)

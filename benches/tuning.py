@@ -9,10 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from aucro.bench import cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
 
 DECK = Path(__file__).with_name("osc.sp")
-RUN_NS = 24
 START_NS = 8
 
-# code 0 runs near 150 MHz, so two periods are what a short run can give
+# Code 0 runs near 100 MHz at the fast corner, so its runs are longer and
+# two periods are judged.
+RUN_NS = {0: 40, 31: 24}
 MIN_CYCLES = 2
 
 # (coarse, fine, figure); every run must be in order or the bench gives no figure
@@ -30,7 +31,7 @@ def tuning(environment):
     values = {}
     for coarse, fine, name in RUNS:
         output = simulate(DECK, environment, f"c{coarse}_f{fine}",
-                          {**trim_values(coarse, fine), "tstop": f"{RUN_NS}n"})
+                          {**trim_values(coarse, fine), "tstop": f"{RUN_NS[coarse]}n"})
         values[name] = phases(output, environment.vdd, START_NS * 1e-9, min_cycles=MIN_CYCLES).f_mhz
     values["range_ratio"] = values["f_code31_mhz"] / values["f_code0_mhz"]
     values["cpu_s"] = cpu_seconds()
