@@ -15,9 +15,9 @@ from aucro.wrdata import read_wrdata  # noqa: E402
 
 DECK = Path(__file__).with_name("startup.sp")
 ENABLE_S = 10e-12
-RUN_NS = 80
+RUN_NS = 90
 RAMP_NS = 20
-RAMP_RUN_NS = 100
+RAMP_RUN_NS = 130
 INITIAL_TOLERANCE_V = 0.01
 LINE_TOLERANCE = 0.01
 RING = [f"v(xdut.n{i})" for i in range(8)]
@@ -25,7 +25,8 @@ LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)", "v(xdut.xcore.
 
 # The cleared start uses the lowest DAC currents, which charge the gate lines
 # slowest. The skewed start uses the highest loop and lowest latch current,
-# where the static latched pattern is held hardest.
+# where the static latched pattern is held hardest. Code 0 runs near 130 MHz
+# at the slow corner, so the runs leave room for five settled periods.
 CLEARED = dict(coarse=0, fine=0)
 SKEWED = dict(coarse=31, fine=15)
 
