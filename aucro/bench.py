@@ -69,8 +69,12 @@ def compose(template, environment, name, values):
     return deck, output
 
 
-def run(deck, output):
-    """Run one deck in ngspice batch mode and check that it wrote its waveforms."""
+def run(deck, output, patterns=(), allowed=None):
+    """Run one deck in ngspice batch mode and check that it wrote its waveforms.
+
+    Every log line that matches NGSPICE_ERRORS or one of patterns is a
+    failure, unless it is a warning or holds the text allowed.
+    """
     if output.exists():
         output.unlink()
     log = deck.with_suffix(".log")
@@ -78,7 +82,8 @@ def run(deck, output):
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=handle, stderr=subprocess.STDOUT,
                                 cwd=deck.parent)
     text = log.read_text(errors="replace")
-    errors = [line for line in NGSPICE_ERRORS.findall(text) if "warning" not in line.lower()]
+    errors = [match.group(0).strip() for pattern in (NGSPICE_ERRORS, *patterns) for match in pattern.finditer(text)
+              if "warning" not in match.group(0).lower() and not (allowed and allowed in match.group(0))]
     if result.returncode != 0 or errors:
         detail = "; ".join(errors[:3]) or f"exit code {result.returncode}"
         raise BenchError(f"ngspice failed on {deck.name}: {detail}")

@@ -1,6 +1,7 @@
 """Phase-noise figures of the impulse-sensitivity estimate, not a periodic-noise analysis."""
 
 import math
+import re
 
 import numpy as np
 
@@ -39,6 +40,62 @@ def phase_shift(time_ref, ref, time_pert, pert, threshold, after, count=4):
             "the shift cannot be matched"
         )
     return float(2 * math.pi * np.mean(lead) / period)
+
+
+def mean_phase_shift(time_ref, refs, time_pert, perts, threshold, after, count=4):
+    """phase_shift averaged over several outputs of one pair of runs (rad).
+
+    refs and perts hold the same outputs in the same order. The mean over
+    outputs that lie at different points of the cycle removes most of the
+    spacing error that an injection leaves while it decays.
+    """
+    if len(refs) == 0 or len(refs) != len(perts):
+        raise ValueError("refs and perts must hold the same outputs, at least one")
+    return float(np.mean([phase_shift(time_ref, ref, time_pert, pert, threshold, after, count)
+                          for ref, pert in zip(refs, perts)]))
+
+
+def injected_charge(time, current):
+    """Charge (C) of a current pulse (A) sampled at the accepted time points (s).
+
+    The trapezoidal sum over the simulator's own points is the charge that a
+    trapezoidal integration delivered, also where the points missed the corners
+    of the pulse.
+    """
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise MeasurementError("injection current: time and current must be of one length, two or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
+        raise MeasurementError("injection current: values must be finite")
+    return float(np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2))
+
+
+def join_step(time_saved, saved, time_restart, restarted):
+    """Largest step (V) where a restarted run meets the saved run it continues.
+
+    Each waveform of saved (name -> values) is extrapolated linearly from its
+    last two samples to the first sample of the same name in restarted, and
+    the largest difference is returned.
+    """
+    time_saved = np.asarray(time_saved, dtype=float)
+    time_restart = np.asarray(time_restart, dtype=float)
+    if time_saved.size < 2 or time_restart.size < 1:
+        raise MeasurementError("join: the saved run needs two samples and the restart one")
+    if time_restart[0] <= time_saved[-1]:
+        raise MeasurementError(
+            f"join: the restart begins at {time_restart[0] * 1e9:.6f} ns, "
+            f"not after the saved run ends at {time_saved[-1] * 1e9:.6f} ns"
+        )
+    missing = [name for name in saved if name not in restarted]
+    if not saved or missing:
+        raise MeasurementError(f"join: restart lacks {', '.join(missing) or 'every waveform'}")
+    fraction = (time_restart[0] - time_saved[-2]) / (time_saved[-1] - time_saved[-2])
+    steps = []
+    for name, values in saved.items():
+        before, last = float(values[-2]), float(values[-1])
+        steps.append(abs(float(restarted[name][0]) - (before + fraction * (last - before))))
+    return max(steps)
 
 
 def phase_per_charge(dphi, charge):
@@ -98,6 +155,118 @@ def total_dbc(*terms_dbc):
     if not all(math.isfinite(term) for term in terms_dbc):
         raise ValueError("every term must be finite")
     return 10 * math.log10(sum(10 ** (term / 10) for term in terms_dbc))
+
+
+def read_noise_raw(path):
+    """Vectors of an ngspice ASCII rawfile of noise spectra, as name -> array.
+
+    Contributions are densities (V/sqrt(Hz) or A/sqrt(Hz)) as ngspice writes
+    them, one value per frequency point.
+    """
+    try:
+        with open(path, encoding="ascii") as stream:
+            lines = stream.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"{path}: cannot read ({error})") from None
+    header = {}
+    for number, line in enumerate(lines):
+        if line in ("Variables:", "Values:"):
+            header[line] = number
+        elif ":" in line and "Values:" not in header:
+            key, _, value = line.partition(":")
+            header.setdefault(key.strip(), value.strip())
+    if "Values:" not in header or "Variables:" not in header:
+        raise MeasurementError(f"{path}: not an ASCII rawfile")
+    if "Noise Spectral Density" not in header.get("Plotname", ""):
+        raise MeasurementError(f"{path}: plot is '{header.get('Plotname', '')}', not a noise spectrum")
+    try:
+        variables = int(header["No. Variables"])
+        points = int(header["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasurementError(f"{path}: no variable or point count") from None
+
+    names = [line.split()[1] for line in lines[header["Variables:"] + 1:header["Values:"]]]
+    if len(names) != variables or points < 1:
+        raise MeasurementError(f"{path}: {len(names)} variables listed, {variables} announced")
+    tokens = " ".join(lines[header["Values:"] + 1:]).split()
+    if len(tokens) != points * (variables + 1):
+        raise MeasurementError(f"{path}: {len(tokens)} values, {points * (variables + 1)} expected")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, variables + 1)[:, 1:]
+    except ValueError:
+        raise MeasurementError(f"{path}: unreadable values") from None
+    if not np.all(np.isfinite(table)):
+        raise MeasurementError(f"{path}: a value is not finite")
+    return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def noise_sources(vectors, point=0):
+    """Noise sources of an ngspice noise spectrum and their 1/f parts.
+
+    vectors is what read_noise_raw returns for an analysis with
+    pts_per_summary set. Returns source -> (psd, flicker_psd) in squared units
+    per Hz at the given point. Sources are named as ngspice names devices, by
+    the element letter and the instance path (m.xdut.xcore.xmni0.msky130_fd_pr__nfet_01v8)
+    or, at the top level, by the name alone (rref).
+    """
+    outputs = {name[len("onoise") + 1:]: values for name, values in vectors.items()
+               if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"}
+    parts = {}
+    for name in outputs:
+        for cut in (name.rfind("."), name.rfind("_")):
+            if cut > 0 and name[:cut] in outputs:
+                parts.setdefault(name[:cut], []).append(name)
+                break
+        else:
+            parts.setdefault(name, [])
+    sources = {}
+    for name, components in parts.items():
+        if name not in outputs:
+            continue
+        flicker = sum(float(outputs[part][point]) ** 2 for part in components if part.endswith("1overf"))
+        sources[name] = (float(outputs[name][point]) ** 2, flicker)
+    return sources
+
+
+def channel_devices(netlist, subckt, node, rails=("vdd", "vss")):
+    """Devices of subckt whose channels reach node, directly or through inner nets.
+
+    netlist is SPICE text with MOS devices as kit subcircuit calls or M lines
+    (name drain gate source bulk model ...). The search stops at the rails, so
+    for a ring node it gives the stages that drive it with their starving and
+    switch devices. Names are returned as written.
+    """
+    lines = re.sub(r"\n\s*\+", " ", netlist).splitlines()
+    node, rails = node.lower(), {rail.lower() for rail in rails}
+    inside = False
+    channels = []
+    for line in lines:
+        tokens = line.split()
+        if not tokens:
+            continue
+        word = tokens[0].lower()
+        if word == ".subckt":
+            inside = len(tokens) > 1 and tokens[1].lower() == subckt.lower()
+        elif word == ".ends":
+            inside = False
+        elif inside and word[0] in "xm" and len(tokens) > 5 and "fet" in tokens[5].lower():
+            channels.append((tokens[0], tokens[1].lower(), tokens[3].lower()))
+    if not channels:
+        raise MeasurementError(f"no MOS device found in subckt {subckt}")
+
+    reached, frontier, devices = {node}, [node], []
+    while frontier:
+        net = frontier.pop()
+        for name, drain, source in channels:
+            if net in (drain, source) and name not in devices:
+                devices.append(name)
+                for other in (drain, source):
+                    if other not in reached and other not in rails:
+                        reached.add(other)
+                        frontier.append(other)
+    if not devices:
+        raise MeasurementError(f"no channel of subckt {subckt} reaches {node}")
+    return devices
 
 
 def _edges(time, values, threshold, label):

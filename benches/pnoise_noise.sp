@@ -1,0 +1,58 @@
+* AUCRO pnoise bench: stage noise at the switching point and bias-chain noise
+* bench parameters
+.param c0=0 c1=0 c2=1 c3=1 c4=0 f0=0 f1=0 f2=0 f3=1 iref=10u
+.param ramp_from=1 tramp=1n en_from=1 ten=10p tedge=100p
+* KLU gives wrong .noise results, so the sparse solver is named here.
+.options num_threads=1 sparse
+.include BENCH_DIR/fixture.spice
+.csparam iref_value={iref}
+
+* every ring node held at one voltage, each through its own ammeter
+vforce ring 0 {vdd/2}
+vring0 xdut.n0 ring 0
+vring1 xdut.n1 ring 0
+vring2 xdut.n2 ring 0
+vring3 xdut.n3 ring 0
+vring4 xdut.n4 ring 0
+vring5 xdut.n5 ring 0
+vring6 xdut.n6 ring 0
+vring7 xdut.n7 ring 0
+hstage stage 0 vring1 1
+
+* mean fractional change of the two loop starving currents, gains set below
+emixn mix_n 0 xdut.icoarse 0 1
+emixp mix mix_n xdut.xcore.vpc 0 1
+
+.control
+* switching point, where loop stage 0 and latch inverter 1 leave n1 no current
+dc vforce 0.3 1.5 0.01
+meas dc switch_v when i(vring1)=0
+alter vforce dc = $&switch_v
+op
+let switch_i = i(vring1)
+print switch_i
+
+* The DC gains of the gate lines from iref turn their voltages into
+* fractional currents, the unit of the pushing gain.
+tf v(xdut.icoarse) iref
+set gain_n = "$&transfer_function"
+tf v(xdut.xcore.vpc) iref
+set gain_p = "$&transfer_function"
+let scale_n = 0.5 / ($gain_n * iref_value)
+let scale_p = 0.5 / ($gain_p * iref_value)
+alter emixn gain = $&scale_n
+alter emixp gain = $&scale_p
+tf v(mix) iref
+let mix_gain = transfer_function * iref_value
+print mix_gain
+
+* 1 MHz spectra, the stage one with every source listed
+alter @iref[acmag] = 1
+noise v(mix) iref lin 1 1meg 1meg
+let shared_psd = onoise_spectrum * onoise_spectrum
+print shared_psd
+noise v(stage) iref lin 1 1meg 1meg 1
+set filetype=ascii
+write WAVEFORM_FILE
+.endc
+.end
