@@ -193,7 +193,7 @@ The gate line vbp is low-passed by four res_high_po_0p35 segments of 110 um (abo
 
 The filter is there for the shared term of the phase noise. Noise on the bias chain moves every stage together, so it appears as frequency modulation with L = 10 log10((f0/fm)^2 (d ln f / d ln I)^2 S_I/I^2 / 2). The tt coarse runs give d ln f / d ln I of about 0.8. Unfiltered, the thermal noise of the reference diode (gm/I 13.4 per volt, gamma of 2/3) alone would give about -94 dBc/Hz at 1 MHz from 300 MHz, and the filter takes that to about -114 dBc/Hz. At 1 MHz the .noise run (deck noise_bias_tt_27C_1v80, coarse 9, fine 8) gives 42.2 nV per root Hz on vbpraw and 4.3 nV on vbp. Behind the filter, the DAC units, the cascodes and the core mirrors are not filtered, and the gate lines of the starving devices carry 9.8 nV (icoarse) and 12.5 nV (vpc) per root Hz. With the starving gm/I that is a fractional current noise of 9.3e-8 and 1.25e-7 per root Hz on the NMOS and PMOS sides. Giving each side half of the pushing gain, the shared term comes to about -95 dBc/Hz if the two sides are correlated and about -98 dBc/Hz if they are not. Both are well above the -105 dBc/Hz that we budget for the shared term, so the unfiltered devices behind the filter, not the reference, set this term.
 
-Note that ngspice gives the kit's high-resistance poly no thermal noise. Its value is written as an expression of the voltage across it, which .noise treats as noiseless, and the run shows this. The noise on vbp is exactly that of vbpraw times the filter gain. The resistor's true thermal noise at vbp would be about 9.2 nV per root Hz at 1 MHz, twice what the run shows, and by itself worth about -97 dBc/Hz. A shared figure taken from .noise misses this resistor noise. The bench result is (figure from run pnoise).
+The two model sets behave differently here. With the plain kit library used by the design-note decks, the noise on vbp was exactly that of vbpraw times the filter gain, so those decks give the poly resistors no thermal noise. Their true thermal noise at vbp would be about 9.2 nV per root Hz at 1 MHz, twice what the deck shows, and by itself worth about -97 dBc/Hz. With the combined models that signoff supplies, the resistors do make noise in .noise, and the pnoise bench fails if any filter resistor makes none. There the four filter resistors give 41% of the shared current noise (pnoise, tt_27C_1v80). The bench result is (figure from run pnoise).
 
 ### Enable and start-up timer
 

@@ -35,3 +35,7 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 **Simulation too slow.** With a 2 ps step a 16 ns run took 32 CPU seconds, twice the 1 s per ns of the plan, because the step bounds ngspice's largest time step. Fix: a 10 ps step, which moved frequency by 0.006 MHz and every spacing by less than 0.005 degrees at code 10 (osc, tt_27C_1v80), and runs 2.9 times faster.
 
 **Search runs too short for the slow corners.** At coarse code 0 the ring runs near 100 MHz at ff_85C_1v98 and 135 MHz at ss_n40C_1v62, and the 16 ns search runs held fewer than two whole periods after settling. Fix: the search judges the frequency of ph0 alone over 14 ns after 8 ns, the final osc run judges all eight outputs, and the tuning runs at code 0 last 40 ns.
+
+**Restarts from a saved state.** The pnoise injections restart from a steady state saved with `snsave`, and five behaviours of ngspice broke the first restart decks. `snsave` lowercases its file argument, which broke the folder name tt_27C_1v80, so the decks use relative lower-case names. `snload` loads a circuit only when the title of the running deck contains "script". `resume` leaves the run status unset, so batch mode ended with "incomplete or empty netlist" and exit code 1, and the restart decks now end with `quit`. A restart keeps the saved breakpoints, so the corners of the injection pulse were not hit, and the bench measures the delivered charge with an ammeter instead of trusting the set value. The `stop when` that ends the steady state logs a pause from doAnalyses, which the bench runner allows for that deck alone.
+
+**Error lines reported as keywords.** The bench runner collected ngspice errors with `findall` on a pattern with a group, so it kept only the keyword, its warning filter never applied and its messages read "error; Error". It now keeps the whole matching line.
