@@ -12,8 +12,8 @@ SEARCH_START_NS = 8
 SEARCH_RUNS = 4
 
 # first guesses of the secant, from the frequency plan at the typical corner
-FIRST_CODE = 8
-SECOND_CODE = 10
+FIRST_CODE = 11
+SECOND_CODE = 13
 
 
 def search_coarse(template, environment, fine=FINE_MID, tag="search"):

@@ -1,6 +1,6 @@
 * AUCRO headroom: operating point of every current source, cascode and mirror
 * bench parameters
-.param c0=1 c1=1 c2=1 c3=1 c4=1 f0=0 f1=0 f2=0 f3=0 iref=10u
+.param c0=1 c1=1 c2=1 c3=1 c4=1 f0=1 f1=1 f2=1 f3=1 iref=10u
 .param ramp_from=1 tramp=1n en_from=1 ten=10p tedge=100p
 .options num_threads=1
 .include BENCH_DIR/fixture.spice

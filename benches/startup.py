@@ -21,14 +21,14 @@ RAMP_RUN_NS = 130
 INITIAL_TOLERANCE_V = 0.01
 LINE_TOLERANCE = 0.01
 RING = [f"v(xdut.n{i})" for i in range(8)]
-LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)", "v(xdut.xcore.vpf)"]
+LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)"]
 
 # The cleared start uses the lowest DAC currents, which charge the gate lines
 # slowest. The skewed start uses the highest loop and lowest latch current,
 # where the static latched pattern is held hardest. Code 0 runs near 130 MHz
 # at the slow corner, so the runs leave room for five settled periods.
 CLEARED = dict(coarse=0, fine=0)
-SKEWED = dict(coarse=31, fine=15)
+SKEWED = dict(coarse=31, fine=0)
 
 
 def load(output):

@@ -10,7 +10,7 @@
 * core node starts at 0 V.
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd*skew} v(xdut.n2)=0 v(xdut.n3)={vdd*skew} v(xdut.n4)=0
 + v(xdut.n5)={vdd*skew} v(xdut.n6)=0 v(xdut.n7)={vdd*skew}
-.ic v(xdut.icoarse)=0 v(xdut.ifine)=0 v(xdut.xcore.vpc)=0 v(xdut.xcore.vpf)=0 v(xdut.xcore.head0)=0
+.ic v(xdut.icoarse)=0 v(xdut.ifine)=0 v(xdut.xcore.vpc)=0 v(xdut.xcore.head0)=0
 + v(xdut.xcore.loopp0)=0 v(xdut.xcore.loopn0)=0 v(xdut.xcore.foot0)=0 v(xdut.xcore.latchp0)=0
 + v(xdut.xcore.latchn0)=0 v(xdut.xcore.head1)=0 v(xdut.xcore.loopp1)=0 v(xdut.xcore.loopn1)=0
 + v(xdut.xcore.foot1)=0 v(xdut.xcore.latchp1)=0 v(xdut.xcore.latchn1)=0 v(xdut.xcore.head2)=0
@@ -29,13 +29,13 @@
 .control
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdut.run) v(en)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7)
-+ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc) v(xdut.xcore.vpf)
++ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata WAVEFORM_FILE v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdut.run) v(en)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7)
-+ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc) v(xdut.xcore.vpf)
++ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc)
 .endc
 .end

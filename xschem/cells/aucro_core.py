@@ -7,16 +7,25 @@ PINS = [("vdd", "inout"), ("vss", "inout"), ("icoarse", "in"), ("ifine", "in"), 
 ]
 
 # Starving devices are sized for matching first (area), then for Vdsat at the
-# largest code. Each reference is as wide as all the devices it drives, so the
-# DACs run at eight times the stage current and the gate lines settle fast.
-LOOP_N = dict(W=6.0, L=2.0)
-LOOP_P = dict(W=20.0, L=1.5)
+# largest code.
+LOOP_N = dict(W=8.5, L=1.4)
+LOOP_P = dict(W=30.0, L=1.0)
 FINE_N = dict(W=1.0, L=1.0)
-FINE_P = dict(W=2.0, L=1.0)
-TRACK_N = dict(W=1.1, L=2.0)
-TRACK_P = dict(W=3.6, L=1.5)
-REFERENCE_RATIO = 8
-FINE_RATIO = 16
+TRACK_N = dict(W=2.98, L=1.4)
+TRACK_P = dict(W=7.65, L=1.0)
+
+# The coarse diode is four loop devices wide, so each loop NMOS carries a
+# quarter of the DAC current. The DAC span then covers the spread between the
+# fast corner at code 0 and the slow corner at code 31.
+COARSE_DIODE = 4
+
+# The loop PMOS carries 2.5 times the loop NMOS current. At the fast corner
+# this leaves no bias point with both starving devices saturated, where the
+# ring would otherwise settle into a small-swing mode near 650 MHz.
+COARSE_MIRROR = 10
+PMOS_DIODE = 4
+
+FINE_DIODE = 8
 
 # nodes that park high, a snapshot of the running mode
 PARK_HIGH = (1, 3, 4, 6)
@@ -24,20 +33,16 @@ PARK_HIGH = (1, 3, 4, 6)
 
 DEVICES = [
     # coarse reference
-    mos("MNDC", "nfet_01v8", "icoarse", "icoarse", "vss", "vss", **LOOP_N, mult=REFERENCE_RATIO,
-        why="coarse diode, eight loop starving devices"),
-    mos("MNMC", "nfet_01v8", "vpc", "icoarse", "vss", "vss", **LOOP_N, mult=REFERENCE_RATIO,
-        why="coarse mirror into the PMOS diode"),
-    mos("MPDC", "pfet_01v8", "vpc", "vpc", "vdd", "vdd", **LOOP_P, mult=REFERENCE_RATIO,
-        why="coarse PMOS diode, eight loop starving devices"),
+    mos("MNDC", "nfet_01v8", "icoarse", "icoarse", "vss", "vss", **LOOP_N, mult=COARSE_DIODE,
+        why="coarse diode, a quarter of the DAC current in each loop NMOS"),
+    mos("MNMC", "nfet_01v8", "vpc", "icoarse", "vss", "vss", **LOOP_N, mult=COARSE_MIRROR,
+        why="coarse mirror into the PMOS diode, 2.5 times the DAC current"),
+    mos("MPDC", "pfet_01v8", "vpc", "vpc", "vdd", "vdd", **LOOP_P, mult=PMOS_DIODE,
+        why="coarse PMOS diode, at the current density of the loop PMOS"),
 
     # fine reference
-    mos("MNDF", "nfet_01v8", "ifine", "ifine", "vss", "vss", **FINE_N, mult=FINE_RATIO,
-        why="fine diode, sixteen latch starving devices"),
-    mos("MNMF", "nfet_01v8", "vpf", "ifine", "vss", "vss", **FINE_N, mult=FINE_RATIO,
-        why="fine mirror into the PMOS diode"),
-    mos("MPDF", "pfet_01v8", "vpf", "vpf", "vdd", "vdd", **FINE_P, mult=FINE_RATIO,
-        why="fine PMOS diode, sixteen latch starving devices"),
+    mos("MNDF", "nfet_01v8", "ifine", "ifine", "vss", "vss", **FINE_N, mult=FINE_DIODE,
+        why="fine diode, eight latch NMOS starving devices"),
 ]
 
 for i in range(8):
@@ -48,7 +53,7 @@ for i in range(8):
         mos(f"MPW{i}", "pfet_01v8", f"head{i}", "runb", "vdd", "vdd", W=4.0, L=0.15,
             why="run switch, a few mV at the stage current"),
         mos(f"MPS{i}", "pfet_01v8", f"loopp{i}", "vpc", f"head{i}", "vdd", **LOOP_P,
-            why="loop starving, 30 um2 for matching"),
+            why="loop starving, 30 um2 for matching, short for Vdsat at 2.5 times the NMOS current"),
         mos(f"MPI{i}", "pfet_01v8", node_out, node_in, f"loopp{i}", "vdd", W=2.0, L=0.15,
             why="loop inverter, twice the NMOS for equal edges"),
         mos(f"MNI{i}", "nfet_01v8", node_out, node_in, f"loopn{i}", "vss", W=1.0, L=0.15,
@@ -62,16 +67,14 @@ for i in range(8):
     # latch inverter drives n[i] from n[i+4]
     node_in, node_out = f"n{(i + 4) % 8}", f"n{i}"
     DEVICES += [
-        mos(f"MPLF{i}", "pfet_01v8", f"latchp{i}", "vpf", "vdd", "vdd", **FINE_P,
-            why="latch starving, fine share"),
         mos(f"MPLC{i}", "pfet_01v8", f"latchp{i}", "vpc", "vdd", "vdd", **TRACK_P,
-            why="latch starving, 0.18 of the loop so alpha tracks coarse"),
-        mos(f"MPL{i}", "pfet_01v8", node_out, node_in, f"latchp{i}", "vdd", W=1.0, L=0.15,
-            why="latch inverter, half the loop inverter"),
+            why="latch starving, a quarter of the loop PMOS so alpha tracks coarse"),
+        mos(f"MPL{i}", "pfet_01v8", node_out, node_in, f"latchp{i}", "vdd", W=2.0, L=0.15,
+            why="latch inverter, wide enough that the starving device sets its current at ss"),
         mos(f"MNL{i}", "nfet_01v8", node_out, node_in, f"latchn{i}", "vss", W=0.5, L=0.15,
             why="latch inverter, half the loop inverter"),
         mos(f"MNLC{i}", "nfet_01v8", f"latchn{i}", "icoarse", "vss", "vss", **TRACK_N,
-            why="latch starving, 0.18 of the loop so alpha tracks coarse"),
+            why="latch starving, 0.35 of the loop NMOS so alpha tracks coarse"),
         mos(f"MNLF{i}", "nfet_01v8", f"latchn{i}", "ifine", "vss", "vss", **FINE_N,
             why="latch starving, fine share"),
     ]

@@ -6,21 +6,21 @@ BITS = 4
 PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
         + [(f"f{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
 
-# A fine unit is 0.035 bias mirror devices (0.18 uA), about 0.2% of
-# frequency near 300 MHz. Units are steered to iout while their bit is 0, so
-# latch current falls and frequency rises with code, and the mirror load
-# stays the same at every code.
-UNIT = dict(W=0.42, L=3.0)
-CASCODE = dict(W=0.42, L=0.35)
+# A fine unit is a fifth of a bias mirror device (1 uA), 0.07 to 0.25% of
+# frequency near 300 MHz. The fine current feeds the latch NMOS, where more
+# current raises the frequency, so units are steered to iout while their bit
+# is 1. The mirror load stays the same at every code.
+UNIT = dict(W=2.3, L=2.0)
+CASCODE = dict(W=4.6, L=0.35)
 BASE = dict(W=4.0, L=1.0)
 BASE_CASCODE = dict(W=8.0, L=0.35)
 BASE_UNITS = 1
 
 DEVICES = [
     # output and dump switches below the cascodes, off in power-down
-    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 15 uA"),
-    pmos("MPON", "iout", "onb", "output", 2.0, 0.15, why="output switch, PMOS half"),
-    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, 5 uA to vss"),
+    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 20 uA"),
+    pmos("MPON", "iout", "onb", "output", 8.0, 0.15, why="output switch, the PMOS carries 27 uA at ss"),
+    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, 15 uA to vss"),
 
     pmos("MPB", "base", "vbp", "vdd", **BASE, mult=BASE_UNITS,
          why="base, small so that the latch current follows coarse"),
@@ -39,9 +39,9 @@ for k in range(BITS):
              why=f"bit {k} cascode to vss"),
 
         # steering by the cascode gates, one at vbpc and the other at vdd
-        nmos(f"MNO{k}", f"out{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
-        pmos(f"MPO{k}G", f"out{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
-        nmos(f"MND{k}", f"dump{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
-        pmos(f"MPD{k}G", f"dump{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
+        nmos(f"MNO{k}", f"out{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
+        pmos(f"MPO{k}G", f"out{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
+        nmos(f"MND{k}", f"dump{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
+        pmos(f"MPD{k}G", f"dump{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
     ]
     DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, static")

@@ -10,16 +10,16 @@ PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on
 # 300 MHz at about 2.5% at tt_27C_1v80.
 UNIT = dict(W=4.0, L=1.0)
 CASCODE = dict(W=8.0, L=0.35)
-BASE_UNITS = 19
+BASE_UNITS = 16
 
 DEVICES = [
     # The output switch sits below the cascodes, where its drop costs headroom
     # but no accuracy. A switch in the sources would take Vgs from the units.
-    pmos("MPON", "iout", "onb", "output", 40.0, 0.15, why="output switch, 60 mV at 250 uA at ss"),
+    pmos("MPON", "iout", "onb", "output", 40.0, 0.15, why="output switch, under 60 mV at 235 uA at ss"),
     nmos("MNON", "iout", "on", "output", 8.0, 0.15, why="output switch, NMOS half for the fast corner"),
 
     pmos("MPB", "base", "vbp", "vdd", **UNIT, mult=BASE_UNITS,
-         why="base, 95 uA puts 300 MHz near code 12"),
+         why="base, 80 uA keeps code 0 below 250 MHz at the fast corner"),
     pmos("MPBC", "output", "vbpc", "base", **CASCODE, mult=BASE_UNITS,
          why="base cascode"),
 ]
