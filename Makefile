@@ -44,7 +44,8 @@ park: netlists
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the whole check of CI
-check: netlists test
+# the whole check of CI; signoff runs only benches that a row reads, so the
+# park and headroom benches are run here
+check: netlists test park headroom
 	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -26,7 +26,9 @@ test or run that covers it.
        poly and 1.9 pF of MIM capacitance plus the DAC gates. The filter
        stays biased in power-down and is bypassed while run is low.
      - The pnoise bench prints ring_dbc, shared_dbc and l1m_dbc at every
-       corner. The iref modulation transient outside CI has not been run.
+       corner. At tt the shared term is -93.6 dBc/Hz and the total -84.1
+       (CI 4af7599), so the row is pending. The iref modulation transient
+       outside CI has not been run.
    * - R2
      - The static pattern (even nodes low, odd nodes high) is stable
        whenever normal running is, so any start that skips the park can
@@ -38,9 +40,9 @@ test or run that covers it.
        en is low, while iref is absent and for about 16 ns after both are
        good. The park devices set a snapshot of the running mode meanwhile.
      - The startup bench (cleared, skewed and supply-ramp starts, with a
-       check of the .ic values at t = 0) and the park bench (iref open) at
-       every corner. The .nodeset operating point on the static pattern has
-       not been run.
+       check of the .ic values at t = 0) at every corner, and the park bench
+       (iref open) at tt in ``make check``. The .nodeset operating point on
+       the static pattern has not been run.
    * - R3
      - A PMOS diode over an NMOS DAC leaves about 0.3 V for the DAC at
        ss_n40C_1v62, too little for a cascode, a unit and a switch.
@@ -48,8 +50,10 @@ test or run that covers it.
      - PMOS cascode DACs source into NMOS diode references in the core. The
        output switch sits below the cascodes and is a 40 um PMOS with an
        NMOS beside it.
-     - The headroom bench (``make headroom``), recorded in the design notes,
-       and the tuning and fine benches at ss_n40C_1v62.
+     - The headroom bench (``make headroom``), recorded in the design notes:
+       every DAC and bias device keeps at least 76 mV, and the core coarse
+       mirror MNMC is 10 mV into triode (pending). The tuning and fine
+       benches at ss_n40C_1v62 meet their rows.
    * - R4
      - The spacing of a mismatched stage follows equation (2) of the paper,
        not equation (5), so starving devices sized from (5) come out about
@@ -57,8 +61,9 @@ test or run that covers it.
      - high
      - The starving devices are sized from equation (2) over all stages with
        the geometry factor on the nfet mismatch (design notes, Matching).
-     - The osc bench over the 30 mismatch samples of the spacing row. The
-       one-stage sigma_k block bench has not been built.
+     - The osc bench over the 30 mismatch samples of the spacing row gives
+       5.02 degrees (pending), because the minimum-length inverter devices
+       dominate. The one-stage sigma_k block bench has not been built.
    * - R5
      - A spacing sigma of 0.6 degrees fails the 2 degree row over 240
        spacings one seed set in five.
@@ -81,11 +86,12 @@ test or run that covers it.
      - Coarse range, coarse step and fine range did not fit together, and
        code 31 at ss had 0.7% margin before extraction.
      - medium
-     - The coarse step near 300 MHz is 2.7% at tt_27C_1v80 and fifteen fine
-       steps cover 1.3 coarse steps there. The range at the slow and fast
-       corners is not met yet and stays on the pending list.
+     - The coarse DAC spans 80 to 235 uA, which meets the range at every
+       corner (code 0 at most 204 MHz, code 31 at least 373 MHz). The coarse
+       step near 300 MHz is 2.5% at tt_27C_1v80, and fifteen fine steps
+       cover only 0.6 of it, which is pending.
      - The tuning and fine benches at every corner (fine prints
-       coarse_step_pct and fine_span_pct).
+       coarse_step_pct and span_over_coarse_step), CI 4af7599.
    * - R8
      - A single-ended buffer threshold moves about 48 mV at ss_n40C_1v62,
        2 to 3% of duty against a 1% share.
@@ -108,8 +114,11 @@ test or run that covers it.
      - medium
      - The DACs and the core references are switched on by the early
        enable (on, onb) while the ring stays parked, and run waits for the
-       timer.
-     - startup prints line_settle_ns and run_delay_ns at every corner.
+       timer. The timer is still shorter than the line settling, which is
+       pending.
+     - startup prints line_settle_ns (22.9 to 32.7 ns) and run_delay_ns
+       (13.7 to 19.7 ns) at every corner, and the ring settles within 24 ns
+       (CI 4af7599).
    * - S1
      - With run as the only DAC enable, the DACs could not charge the gate
        lines that run has to wait for, so the ring would either never start
@@ -125,6 +134,7 @@ test or run that covers it.
        corners do not reach.
      - high
      - Two rows of the project's own configuration hold the tuning bench to
-       the range limits at those two crossings. They are not met yet.
+       the range limits at those two crossings. The resized core meets
+       them, at 241.9 MHz for code 0 and 377.0 MHz for code 31.
      - tuning at ff_85C_1v98 with vdd 1.62 and at ss_n40C_1v62 with vdd
-       1.98, listed on the pending list.
+       1.98 in every signoff run (CI 4af7599).

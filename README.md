@@ -23,9 +23,28 @@ AUCRO is an eight-phase latch-coupled ring oscillator, a hard IP block on SKY130
 
 ## Results
 
-The figures below come from the schematic (every block as transistors with estimated wire loads), from the CI run `signoff run signoff/aucro.toml` named in the last column. Rows marked "extracted core" are judged on the schematic until the core is drawn.
+The figures below come from the schematic (every block as transistors with estimated wire loads). The run "CI 4af7599" is `.ci/run` on a clean clone of commit 4af7599 with an empty HOME on 8 cores, on 2026-12-25. It took 16 minutes 11 seconds (77 CPU minutes), and its `signoff run` ended SIGNOFF OPEN. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. Rows of the extracted core (range_low, range_high, spacing, phase_noise) are judged on the schematic until the core is drawn. The two last rows are the project's own, at the supply crossings that the locked corners do not reach.
 
-RESULTS_TABLE
+| Row | Figure | Limit | Worst at | Source | Status | Run |
+|---|---|---|---|---|---|---|
+| function_tt | 299 MHz | 294 to 306 MHz | tt_27C_1v80 | schematic | met on the schematic | CI 4af7599 |
+| function | 297.6 MHz | 294 to 306 MHz | ss_n40C_1v62 | schematic | met on the schematic | CI 4af7599 |
+| range_low | 204.2 MHz | at most 250 MHz | ff_85C_1v98 | schematic | met on the schematic | CI 4af7599 |
+| range_high | 373.4 MHz | at least 350 MHz | ss_n40C_1v62 | schematic | met on the schematic | CI 4af7599 |
+| fine_step_min | 0.06874 % | at least 0.05 % | ss_n40C_1v62 | schematic | met on the schematic | CI 4af7599 |
+| fine_step_max | 0.194 % | at most 0.3 % | ff_85C_1v98 | schematic | met on the schematic | CI 4af7599 |
+| spacing | 5.022 deg | at most 2 deg | tt_27C_1v80 sample 20 | schematic | missed on the schematic | CI 4af7599 |
+| phase_noise | none | at most -95 dBc/Hz | | | not measured | CI 4af7599 |
+| duty | 1.058 % | at most 3 % | ss_n40C_1v62 | schematic | met on the schematic | CI 4af7599 |
+| startup | 23.66 ns | at most 50 ns | tt_27C_1v80 | schematic | met on the schematic | CI 4af7599 |
+| supply_current | 0.979 mA | at most 3 mA | tt_27C_1v80 | schematic | met on the schematic | CI 4af7599 |
+| model_agreement | none | at most 3 % | | | not measured | CI 4af7599 |
+| phase_noise_stretch (stretch) | none | at most -100 dBc/Hz | | | not measured (stretch) | CI 4af7599 |
+| spacing_stretch (stretch) | 5.022 deg | at most 1 deg | tt_27C_1v80 sample 20 | schematic | missed on the schematic (stretch) | CI 4af7599 |
+| range_low_fast_low_supply | 241.9 MHz | at most 250 MHz | ff_85C_1v98 vdd=1.62 | schematic | met on the schematic | CI 4af7599 |
+| range_high_slow_high_supply | 377 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | schematic | met on the schematic | CI 4af7599 |
+
+The pnoise bench gave -84.1 dBc/Hz at tt_27C_1v80 in that run (ring term -84.6, shared term -93.6, an impulse-sensitivity estimate). At the two other corners its restart from the saved state did not join the saved waveform, so it gave no figure and the row counts as not measured.
 
 Rows that are not met stand in `signoff/pending` with their figure and reason, and CI prints that list.
 
@@ -38,7 +57,7 @@ On a fresh machine with the kit, ngspice, xschem and `signoff` installed:
 make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty, current
 ```
 
-`.ci/run` calls `make check`, which is the test command of the project. Other targets are `make netlists`, `make test` (pytest), `make headroom` (Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0) and `make park` (iref open).
+`.ci/run` calls `make check`, which is the test command of the project. It builds the netlists, runs pytest, runs the park bench (iref open) and the headroom bench, which no row reads and `signoff run` therefore leaves out, and then runs `signoff run` whole and prints `signoff/pending`. Other targets are `make netlists`, `make test` (pytest), `make headroom` (Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0) and `make park` (iref open).
 
 ## Sign-off
 

@@ -36,6 +36,8 @@ No figure is printed unless every check passes. Otherwise the command prints one
 - every spacing of every period lies within 45 +/- 22.5 deg,
 - `idd_ma` comes out positive.
 
+`output_frequency_mhz` gives the mean frequency of one output over its whole periods after a start time, without the order and spacing checks. The trim search uses it on ph0, and the final run of a bench judges all eight outputs.
+
 ## Start-up settle time
 
 ```

@@ -1,6 +1,8 @@
 # AUCRO design notes
 
-AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a filtered cascode mirror of the host's 10 uA. The core is sized from the relaxation model of the reference paper. Every figure names the run that made it. The runs are small ngspice decks outside the benches, listed in the last section, and where a bench figure belongs a placeholder names the bench run.
+AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a filtered cascode mirror of the host's 10 uA. The core is sized from the relaxation model of the reference paper. Every figure names the run that made it. The runs are small ngspice decks outside the benches, listed in the last section, and the bench figures name their bench runs.
+
+Note that the derivations in the sections on the relaxation model, matching and the DAC currents, and the noise figures of the bias section, were made on the first sizing of the core. That sizing had reference diodes as wide as all the devices they drive, tracking devices at 0.18 of a loop device, a coarse base of 19 units and a fine DAC of 0.42/3 units on both latch sides. The core and the fine DAC have since been resized so that the ring runs in its proper mode and covers the range at all three corners (Design failures, Core). Those decks have not been rerun on the current tables. The method stands, but their figures describe the first sizing, and the sections on the DACs, the headroom and the bench results describe the current one.
 
 ## Relaxation model and the core
 
@@ -121,7 +123,7 @@ The model knows only K and D. To see how the transistor ring responds, single er
 
 The transistor ring is gentler than the model for the starving devices (28.4 against 42.1 per unit k), because each buffer crossing averages two nodes and the latches share the error. On that basis the starving devices alone would hold the 0.35 degrees (0.26 to 0.29 degrees). The model, however, has no term for the thresholds of the 0.15 um switching devices, and they dominate. Their sigma_VT is 10.7 mV for the 2/0.15 PMOS and 13 to 16 mV for the 1/0.15 NMOS, and a threshold error shifts an edge by sigma_VT over the slope of the input, about 5 ps for 10 mV. The loop inverter PMOS alone gives 0.81 degrees, and all the entries together give about 0.96 to 1.01 degrees. At that sigma the 2 degree row would fail almost every seed set, so the switching devices need more area (or a design whose edges depend less on their thresholds) before the spacing can close. The latch inverter entry offsets both of its devices together, so it is only approximate.
 
-The 30-sample spacing sigma from the mismatch run is (figure from run mismatch), and the one-stage sigma_k block bench has not been built.
+On the current tables the 30-sample mismatch run gives a largest spacing error of 5.02 degrees (sample 20), with 29 of the 30 samples above 2 degrees (osc (CI 4af7599)), which agrees with the inverter devices dominating. The one-stage sigma_k block bench has not been built.
 
 ## Frequency plan
 
@@ -149,24 +151,24 @@ Note that the fine unit gives about twice its width-to-length share, because the
 
 From the tt transients above, code 0 runs at 228.9 MHz and code 31 at 497.2 MHz, which meets both targets at tt with 3.5% margin at code 0. The frequency rises as I^0.83 from code 0 to 9 and as I^0.77 from 9 to 12, so near 300 MHz (code 7, about 131 uA) one coarse step of 5 uA moves the frequency by (0.77 to 0.83) x 5 / 131 = 2.9 to 3.2%, above the 2.6% aim. At code 9 the fine code moves the frequency from 310.8 MHz (fine 0) to 320.6 MHz (fine 15), 3.1% over fifteen steps or 0.21% a step, just above the 0.2% aim and inside the specification. Fifteen fine steps then cover about 1.0 coarse step, so continuity at tt has no margin. A fine step near 0.15% with full cover would need a coarse step of 2.25% or less, a coarse unit of about 3.7 uA, which moves code 31 to about 430 MHz at tt.
 
-The bench figures are below.
+The bench figures on the current tables are below. They come from the run CI 4af7599 (`.ci/run` on commit 4af7599), and the tuning table is that run's tuning bench at fine code 8. Code 0 meets the 237 MHz aim at every corner but the fast crossing, and code 31 misses the 368 MHz aim at the slow corner by 1.5% while it meets the 350 MHz row. Fifteen fine steps no longer cover a coarse step, which is on the pending list.
 
 | Figure | Value |
 |---|---|
-| code nearest 300 MHz at tt_27C_1v80, and its frequency | (figure from run osc) |
-| coarse step near 300 MHz at tt_27C_1v80 | (figure from run fine) |
-| smallest and largest fine step, tt_27C_1v80 | (figure from run fine) |
-| smallest and largest fine step, ss_n40C_1v62 | (figure from run fine) |
-| smallest and largest fine step, ff_85C_1v98 | (figure from run fine) |
-| fifteen fine steps over one coarse step, each corner | (figure from run fine) |
+| code nearest 300 MHz and its frequency, tt / ss / ff | 12, 299.05 MHz / 19, 297.61 MHz / 8, 300.00 MHz (osc (CI 4af7599)) |
+| coarse step near 300 MHz, tt / ss / ff | 2.51% / 2.26% / 3.43% (fine (CI 4af7599)) |
+| smallest and largest fine step, tt_27C_1v80 | 0.091% and 0.119% (fine (CI 4af7599)) |
+| smallest and largest fine step, ss_n40C_1v62 | 0.069% and 0.104% (fine (CI 4af7599)) |
+| smallest and largest fine step, ff_85C_1v98 | 0.121% and 0.194% (fine (CI 4af7599)) |
+| fine span over one coarse step, tt / ss / ff | 0.60 / 0.54 / 0.63 (fine (CI 4af7599)) |
 
 | Corner | Code 0, fine 8 | Code 31, fine 8 |
 |---|---|---|
-| tt_27C_1v80 | (figure from run tuning) | (figure from run tuning) |
-| ss_n40C_1v62 | (figure from run tuning) | (figure from run tuning) |
-| ff_85C_1v98 | (figure from run tuning) | (figure from run tuning) |
-| ff_85C_1v98 at 1.62 V | (figure from run tuning) | (figure from run tuning) |
-| ss_n40C_1v62 at 1.98 V | (figure from run tuning) | (figure from run tuning) |
+| tt_27C_1v80 | 200.3 MHz | 437.6 MHz |
+| ss_n40C_1v62 | 162.7 MHz | 373.4 MHz |
+| ff_85C_1v98 | 204.2 MHz | 503.5 MHz |
+| ff_85C_1v98 at 1.62 V | 241.9 MHz | 533.9 MHz |
+| ss_n40C_1v62 at 1.98 V | 172.7 MHz | 377.0 MHz |
 
 ### The crossings
 
@@ -193,40 +195,45 @@ The gate line vbp is low-passed by four res_high_po_0p35 segments of 110 um (abo
 
 The filter is there for the shared term of the phase noise. Noise on the bias chain moves every stage together, so it appears as frequency modulation with L = 10 log10((f0/fm)^2 (d ln f / d ln I)^2 S_I/I^2 / 2). The tt coarse runs give d ln f / d ln I of about 0.8. Unfiltered, the thermal noise of the reference diode (gm/I 13.4 per volt, gamma of 2/3) alone would give about -94 dBc/Hz at 1 MHz from 300 MHz, and the filter takes that to about -114 dBc/Hz. At 1 MHz the .noise run (deck noise_bias_tt_27C_1v80, coarse 9, fine 8) gives 42.2 nV per root Hz on vbpraw and 4.3 nV on vbp. Behind the filter, the DAC units, the cascodes and the core mirrors are not filtered, and the gate lines of the starving devices carry 9.8 nV (icoarse) and 12.5 nV (vpc) per root Hz. With the starving gm/I that is a fractional current noise of 9.3e-8 and 1.25e-7 per root Hz on the NMOS and PMOS sides. Giving each side half of the pushing gain, the shared term comes to about -95 dBc/Hz if the two sides are correlated and about -98 dBc/Hz if they are not. Both are well above the -105 dBc/Hz that we budget for the shared term, so the unfiltered devices behind the filter, not the reference, set this term.
 
-The two model sets behave differently here. With the plain kit library used by the design-note decks, the noise on vbp was exactly that of vbpraw times the filter gain, so those decks give the poly resistors no thermal noise. Their true thermal noise at vbp would be about 9.2 nV per root Hz at 1 MHz, twice what the deck shows, and by itself worth about -97 dBc/Hz. With the combined models that signoff supplies, the resistors do make noise in .noise, and the pnoise bench fails if any filter resistor makes none. There the four filter resistors give 41% of the shared current noise (pnoise, tt_27C_1v80). The bench result is (figure from run pnoise).
+The two model sets behave differently here. With the plain kit library used by the design-note decks, the noise on vbp was exactly that of vbpraw times the filter gain, so those decks give the poly resistors no thermal noise. Their true thermal noise at vbp would be about 9.2 nV per root Hz at 1 MHz, twice what the deck shows, and by itself worth about -97 dBc/Hz. With the combined models that signoff supplies, the resistors do make noise in .noise, and the pnoise bench fails if any filter resistor makes none. There the four filter resistors give 41% of the shared current noise (pnoise, tt_27C_1v80). The bench gives -84.1 dBc/Hz in all at tt_27C_1v80, with a ring term of -84.6 and a shared term of -93.6 dBc/Hz (pnoise (CI 4af7599)), and no figure at the other two corners, where its restart does not join the saved waveform.
 
 ### Enable and start-up timer
 
 The en pin drives two inverters that make onb and on, and these switch the DAC outputs directly. The DACs therefore start charging the core's gate lines as soon as en rises, while the ring is still parked. This is the early enable. The internal run comes from a timer. MPT, a DAC unit on vbpraw, charges CT (7 x 7 um MIM, 100 fF) through MPTS while en is high, and MNTR holds the timer at 0 V while en is low. A long inverter (TH) senses the timer and two drivers make run and runb for the sixteen stage switches, the park devices and the filter bypass. Because the timer current is a copy of the reference, run stays low while en is low, while iref is absent (no current reaches MPT) and for about 18 ns after both are good (100 fF to the threshold at 5 uA). While run is low the filter resistor is bypassed by a transmission gate (MNBY, MPBY), so that power-up and enable do not wait on its time constant.
 
-The gate lines are large. The icoarse line carries about 300 um^2 of NMOS gate and the vpc line about 520 um^2 of PMOS gate, roughly 2.6 pF and 4.4 pF at 8.4 fF/um^2. The vpc line starts near vdd and must fall about 1.2 V at enable, which takes about 38 ns at the full 140 uA, so the startup bench must show that the lines have settled when run rises. The run delay and line settling are (figure from run startup).
+The gate lines are large. The icoarse line carries about 300 um^2 of NMOS gate and the vpc line about 520 um^2 of PMOS gate, roughly 2.6 pF and 4.4 pF at 8.4 fF/um^2. The vpc line starts near vdd and must fall about 1.2 V at enable, which takes about 38 ns at the full 140 uA, so the startup bench must show that the lines have settled when run rises. On the current tables run rises 15.7, 19.7 and 13.7 ns after en at tt, ss and ff, while the gate lines reach 1% of their final values only after 31.1, 32.7 and 22.9 ns (startup (CI 4af7599)). So run still rises before the lines have settled, and the ring settles in 23.7, 23.6 and 21.5 ns (worst of the cleared and skewed starts) against the 50 ns row.
 
 ## Trim DACs
 
-Both DACs are PMOS cascode current sources on vbp and vbpc that source into the core's NMOS diode references (MNDC for icoarse, MNDF for ifine). The NMOS diodes need only about 0.75 V, which leaves the rest of the supply for a unit, its cascode and a switch even at ss_n40C_1v62. From each diode an NMOS mirror (MNMC, MNMF) feeds a PMOS diode (MPDC, MPDF) that biases the PMOS starving devices.
+Both DACs are PMOS cascode current sources on vbp and vbpc that source into the core's NMOS diode references (MNDC for icoarse, MNDF for ifine). The NMOS diodes need only about 0.75 V, which leaves the rest of the supply for a unit, its cascode and a switch even at ss_n40C_1v62. From the coarse diode an NMOS mirror (MNMC, ten loop NMOS devices wide against a diode of four) feeds a PMOS diode (MPDC, four loop PMOS devices wide), so the loop PMOS carries 2.5 times the current of the loop NMOS. The fine current reaches the latch NMOS starving devices alone, through MNDF.
 
 ### Coarse DAC (aucro_dac5)
 
-A base of 19 units (MPB, 19 x 4/1, with MPBC, 19 x 8/0.35) gives 95 uA at code 0, and bit k adds 2^k units of 5 uA. A bit is switched at the gate of its cascode (MPC), which goes to vbpc through MNG when the bit is set and to vdd through MPG when it is clear, so no switch sits in the output path. The output switch (MPON 40/0.15 with MNON 8/0.15) sits below the cascodes, between their joined drains and iout, and opens in power-down. There its drop costs headroom but not accuracy, while a switch in the sources would take Vgs from every unit.
+A base of 16 units (MPB, 16 x 4/1, with MPBC, 16 x 8/0.35) gives about 80 uA at code 0, and bit k adds 2^k units of 5 uA. A bit is switched at the gate of its cascode (MPC), which goes to vbpc through MNG when the bit is set and to vdd through MPG when it is clear, so no switch sits in the output path. The output switch (MPON 40/0.15 with MNON 8/0.15) sits below the cascodes, between their joined drains and iout, and opens in power-down. There its drop costs headroom but not accuracy, while a switch in the sources would take Vgs from every unit.
 
 ### Fine DAC (aucro_dac4)
 
-A base of one 4/1 unit gives 5 uA at code 15. Bit k has 2^k units of 0.42/3, each with two cascodes of 0.42/0.35, one to the output (MPO) and one to a dump node (MPD). The bit steers its units at the cascode gates. While the bit is 0 the output cascode gate is at vbpc and the dump cascode gate at vdd, and a set bit swaps them. So the latch current falls and the frequency rises with the code, and every unit draws current from the mirror at every code. The output switch (MNON, MPON 2/0.15) and the dump switch to vss (MNDUMP 1/0.15) both open in power-down.
+A base of one 4/1 unit gives 5 uA. Bit k has 2^k units of 2.3/2, each with two cascodes of 4.6/0.35, one to the output (MPO) and one to a dump node (MPD). The bit steers its units at the cascode gates. While the bit is 1 the output cascode gate is at vbpc and the dump cascode gate at vdd, and a clear bit swaps them. The fine current feeds the latch NMOS starving devices alone, where more current raises the frequency, so the frequency rises with the code, and every unit draws current from the mirror at every code. The output switch (MNON 2/0.15, MPON 8/0.15) and the dump switch to vss (MNDUMP 1/0.15) both open in power-down.
 
 ## Headroom
 
-The result of `make headroom` (the headroom bench at ss_n40C_1v62 with coarse 31 and fine 0, the largest currents, judged against -40 C thresholds) is recorded here.
+`make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31 and fine 15, the largest DAC currents, and prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA. Its operating point is the ring's metastable point, with every ring node at its switching point (0.75 V), which is where a starving device has the least room during a swing. The run recorded here is `signoff sim signoff/aucro.toml headroom --corner ss_n40C_1v62` on the current tables (folder build/signoff/headroom).
 
-| Device | Role | Vds | Vdsat | Vds - Vdsat |
-|---|---|---|---|---|
-| MPB, MPU0 to MPU4 | coarse units | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MPBC, MPC0 to MPC4 | coarse cascodes | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MPB, MPU0 to MPU3 (aucro_dac4) | fine units | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MPBC, MPO0 to MPO3 (aucro_dac4) | fine cascodes | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MPA, MPAC | bias mirror branch | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MNK | cascode gate sink | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MNMC, MNMF | core NMOS mirrors | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
-| MPS, MNS | loop starving devices | (figure from run headroom) | (figure from run headroom) | (figure from run headroom) |
+| Device | Role | Vds - Vdsat |
+|---|---|---|
+| MPB, MPU0 to MPU4 (aucro_dac5) | coarse units | 76.7 mV |
+| MPBC, MPC0 to MPC4 (aucro_dac5) | coarse cascodes | 115.4 mV |
+| MPB, MPU0 to MPU3 (aucro_dac4) | fine base and units | 77.5 mV, 116.8 mV |
+| MPBC, MPO0 to MPO3 (aucro_dac4) | fine cascodes | 162.0 mV, 145.5 mV |
+| MPA, MPAC | bias mirror branch | 86.7 mV, 950.5 mV |
+| MNR, MNA, MNK | reference and its copies | 630.7 mV, 233.8 mV, 79.4 mV |
+| MNDC, MNDF, MPDC | core diodes | 672.1 mV, 674.3 mV, 1166.2 mV |
+| MNMC | core coarse mirror into the PMOS diode | -9.9 mV |
+| MNS0 to MNS7 | loop NMOS starving devices | -187.3 mV |
+| MPS0 to MPS7 | loop PMOS starving devices | -269.1 mV |
+| MPLC0 to MPLC7 | latch PMOS starving devices | -271.9 mV |
+
+Every DAC and bias device keeps more than 50 mV. Three groups do not. MNMC is 10 mV into triode, because the PMOS diode it feeds sits low at the slow corner, so the PMOS starving current is a little below its design value there. The starving devices are in triode at the metastable point. For the PMOS side this is by design, because the loop PMOS is biased for 2.5 times the NMOS current and the NMOS starving device sets the current of a switching stage. For the NMOS side it means that the minimum-length inverter devices, not the starving devices, limit the stage current at the switching point at this corner. The tuning bench still reaches 372 MHz at code 31 there (tuning, ss_n40C_1v62, on these tables), so this costs range but does not break a row.
 
 ## Runs behind these notes
 
