@@ -7,10 +7,16 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aucro.bench import BenchError, compose, cpu_seconds, main, run  # noqa: E402
+from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values  # noqa: E402
 from aucro.printed import parse_values  # noqa: E402
 
 DECK = Path(__file__).with_name("headroom.sp")
+
+# Coarse 31 gives the largest loop current. Fine 15 gives the largest fine
+# current since the fine units feed the latch NMOS, and fine 0 is kept as the
+# case that the design review names.
+COARSE = 31
+FINE_CODES = (0, 15)
 
 # devices that must stay saturated, by instance of the top level and device name
 ROLES = {
@@ -43,8 +49,8 @@ def devices(netlist):
     return found
 
 
-def headroom(environment):
-    judged = devices(environment.netlist)
+def margins(environment, judged, fine):
+    """Vds minus Vdsat (mV) of every judged device that conducts, at coarse 31 and the given fine code."""
     lines = []
     for index, (path, model) in enumerate(judged):
         handle = f"@m.{path}.m{model}"
@@ -52,25 +58,31 @@ def headroom(environment):
         lines.append(f"echo d{index}_vdsat = \"$&{handle}[vdsat]\"")
         lines.append(f"echo d{index}_id = \"$&{handle}[id]\"")
     lines += [f"echo node{i}_v = \"$&v(xdut.n{i})\"" for i in range(8)]
-    deck, output = compose(DECK, environment, "headroom", {})
+    deck, output = compose(DECK, environment, f"headroom_f{fine}", trim_values(COARSE, fine))
     deck.write_text(deck.read_text().replace("PRINT_LINES", "\n".join(lines) + "\nwrite " + str(output)))
     log = run(deck, output)
     printed = parse_values(log.read_text(errors="replace"),
                            [f"d{index}_{item}" for index in range(len(judged)) for item in ("vds", "vdsat", "id")]
                            + [f"node{i}_v" for i in range(8)])
 
-    values = {f"node{i}_v": printed[f"node{i}_v"] for i in range(8)}
-    worst = None
+    values = {f"f{fine}_node{i}_v": printed[f"node{i}_v"] for i in range(8)}
     for index, (path, _) in enumerate(judged):
         if abs(printed[f"d{index}_id"]) < MIN_CURRENT_A:
             continue
-        margin = abs(printed[f"d{index}_vds"]) - abs(printed[f"d{index}_vdsat"])
         name = path.replace("xdut.", "").replace(".", "_")
-        values[f"{name}_mv"] = 1e3 * margin
-        worst = margin if worst is None else min(worst, margin)
-    if worst is None:
+        values[f"f{fine}_{name}_mv"] = 1e3 * (abs(printed[f"d{index}_vds"]) - abs(printed[f"d{index}_vdsat"]))
+    return values
+
+
+def headroom(environment):
+    judged = devices(environment.netlist)
+    values = {}
+    for fine in FINE_CODES:
+        values.update(margins(environment, judged, fine))
+    judged_margins = [value for name, value in values.items() if name.endswith("_mv")]
+    if not judged_margins:
         raise BenchError("every judged device is off")
-    values["min_margin_mv"] = 1e3 * worst
+    values["min_margin_mv"] = min(judged_margins)
     values["cpu_s"] = cpu_seconds()
     return values
 

@@ -20,6 +20,12 @@ def inverter(tag, node_in, node_out, wn, wp, why, length=0.15):
     ]
 
 
+def dac_pins(bit, bits):
+    """Ports of a trim DAC: supplies, gate pair, enables, bits from the top, output."""
+    return ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
+            + [(f"{bit}{k}", "in") for k in reversed(range(bits))] + [("iout", "out")])
+
+
 def resistor(name, p, m, L, model="res_high_po_0p35", why=""):
     return dict(name=name, model=model, p=p, m=m, b="vss", L=L, why=why)
 

@@ -76,7 +76,7 @@ for i in range(8):
         mos(f"MNLC{i}", "nfet_01v8", f"latchn{i}", "icoarse", "vss", "vss", **TRACK_N,
             why="latch starving, 0.35 of the loop NMOS so alpha tracks coarse"),
         mos(f"MNLF{i}", "nfet_01v8", f"latchn{i}", "ifine", "vss", "vss", **FINE_N,
-            why="latch starving, fine share"),
+            why="latch starving, fine share, one of the eight devices that MNDF mirrors"),
     ]
 
     # park devices, the same pair on every node for equal load

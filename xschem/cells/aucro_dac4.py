@@ -1,13 +1,12 @@
-from _devices import inverter, nmos, pmos
+from _devices import dac_pins, inverter, nmos, pmos
 
 NAME = "aucro_dac4"
 
 BITS = 4
-PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
-        + [(f"f{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
+PINS = dac_pins("f", BITS)
 
-# A fine unit is a fifth of a bias mirror device (1 uA), 0.07 to 0.25% of
-# frequency near 300 MHz. The fine current feeds the latch NMOS, where more
+# A fine unit is 2.3/2, 0.29 of a bias mirror device by W/L (about 1.4 uA),
+# which moves the frequency by 0.07 to 0.19% near 300 MHz. The fine current feeds the latch NMOS, where more
 # current raises the frequency, so units are steered to iout while their bit
 # is 1. The mirror load stays the same at every code.
 UNIT = dict(W=2.3, L=2.0)
@@ -18,14 +17,14 @@ BASE_UNITS = 1
 
 DEVICES = [
     # output and dump switches below the cascodes, off in power-down
-    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, 20 uA"),
+    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, up to 27 uA"),
     pmos("MPON", "iout", "onb", "output", 8.0, 0.15, why="output switch, the PMOS carries 27 uA at ss"),
-    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, 15 uA to vss"),
+    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, up to 22 uA to vss"),
 
     pmos("MPB", "base", "vbp", "vdd", **BASE, mult=BASE_UNITS,
          why="base, small so that the latch current follows coarse"),
     pmos("MPBC", "output", "vbpc", "base", **BASE_CASCODE, mult=BASE_UNITS,
-         why="base cascode"),
+         why="base cascode, as in the coarse DAC"),
 ]
 
 for k in range(BITS):
@@ -34,14 +33,14 @@ for k in range(BITS):
         pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
              why=f"bit {k}, {units} fine unit{'s' if units > 1 else ''}"),
         pmos(f"MPO{k}", "output", f"out{k}", f"unit{k}", **CASCODE, mult=units,
-             why=f"bit {k} cascode to iout"),
+             why=f"bit {k} cascode to iout, at the coarse cascode's current density"),
         pmos(f"MPD{k}", "dump", f"dump{k}", f"unit{k}", **CASCODE, mult=units,
-             why=f"bit {k} cascode to vss"),
+             why=f"bit {k} cascode to vss, equal to the one to iout"),
 
         # steering by the cascode gates, one at vbpc and the other at vdd
-        nmos(f"MNO{k}", f"out{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
-        pmos(f"MPO{k}G", f"out{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
-        nmos(f"MND{k}", f"dump{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, static"),
-        pmos(f"MPD{k}G", f"dump{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, static"),
+        nmos(f"MNO{k}", f"out{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
+        pmos(f"MPO{k}G", f"out{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
+        nmos(f"MND{k}", f"dump{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
+        pmos(f"MPD{k}G", f"dump{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
     ]
-    DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, static")
+    DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, minimum, the bits are static")

@@ -1,10 +1,9 @@
-from _devices import nmos, pmos
+from _devices import dac_pins, nmos, pmos
 
 NAME = "aucro_dac5"
 
 BITS = 5
-PINS = ([("vdd", "inout"), ("vss", "inout"), ("vbp", "in"), ("vbpc", "in"), ("on", "in"), ("onb", "in")]
-        + [(f"c{k}", "in") for k in reversed(range(BITS))] + [("iout", "out")])
+PINS = dac_pins("c", BITS)
 
 # A unit is the bias mirror device (5 uA), which keeps the coarse step near
 # 300 MHz at about 2.5% at tt_27C_1v80.
@@ -21,7 +20,7 @@ DEVICES = [
     pmos("MPB", "base", "vbp", "vdd", **UNIT, mult=BASE_UNITS,
          why="base, 80 uA keeps code 0 below 250 MHz at the fast corner"),
     pmos("MPBC", "output", "vbpc", "base", **CASCODE, mult=BASE_UNITS,
-         why="base cascode"),
+         why="base cascode, 8/0.35 for a low Vsg that leaves the units 50 mV at ss"),
 ]
 
 for k in range(BITS):
@@ -30,12 +29,12 @@ for k in range(BITS):
         pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
              why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 5 uA"),
         pmos(f"MPC{k}", "output", f"gate{k}", f"unit{k}", **CASCODE, mult=units,
-             why=f"bit {k} cascode, switched at its gate"),
+             why=f"bit {k} cascode, as the base cascode, switched at its gate"),
 
         # the cascode gate goes to vbpc when the bit is set and to vdd when not,
         # so no switch sits in the output path
         nmos(f"MNG{k}", f"gate{k}", f"c{k}", "vbpc", 0.42, 0.15,
-             why="gate switch, static"),
+             why="gate switch, minimum, the bits are static"),
         pmos(f"MPG{k}", f"gate{k}", f"c{k}", "vdd", 0.42, 0.15,
-             why="gate pull-up, static"),
+             why="gate pull-up, minimum, the bits are static"),
     ]

@@ -57,7 +57,7 @@ On a fresh machine with the kit, ngspice, xschem and `signoff` installed:
 make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty, current
 ```
 
-`.ci/run` calls `make check`, which is the test command of the project. It builds the netlists, runs pytest, runs the park bench (iref open) and the headroom bench, which no row reads and `signoff run` therefore leaves out, and then runs `signoff run` whole and prints `signoff/pending`. Other targets are `make netlists`, `make test` (pytest), `make headroom` (Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0) and `make park` (iref open).
+`.ci/run` calls `make check`, which is the test command of the project. It builds the netlists, runs pytest, runs the park bench (iref open) and the headroom bench, which no row reads and `signoff run` therefore leaves out, and then runs `signoff run` whole and prints `signoff/pending`. Other targets are `make netlists`, `make test` (pytest), `make headroom` (Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, at fine 0 and at fine 15, which is now the largest fine current) and `make park` (iref open).
 
 ## Sign-off
 

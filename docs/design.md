@@ -213,11 +213,11 @@ A base of 16 units (MPB, 16 x 4/1, with MPBC, 16 x 8/0.35) gives about 80 uA at 
 
 ### Fine DAC (aucro_dac4)
 
-A base of one 4/1 unit gives 5 uA. Bit k has 2^k units of 2.3/2, each with two cascodes of 4.6/0.35, one to the output (MPO) and one to a dump node (MPD). The bit steers its units at the cascode gates. While the bit is 1 the output cascode gate is at vbpc and the dump cascode gate at vdd, and a clear bit swaps them. The fine current feeds the latch NMOS starving devices alone, where more current raises the frequency, so the frequency rises with the code, and every unit draws current from the mirror at every code. The output switch (MNON 2/0.15, MPON 8/0.15) and the dump switch to vss (MNDUMP 1/0.15) both open in power-down.
+A base of one 4/1 unit gives 5 uA. Bit k has 2^k units of 2.3/2 (about 1.4 uA each), each with two cascodes of 4.6/0.35, one to the output (MPO) and one to a dump node (MPD). The bit steers its units at the cascode gates. While the bit is 1 the output cascode gate is at vbpc and the dump cascode gate at vdd, and a clear bit swaps them. The fine current feeds the latch NMOS starving devices alone, where more current raises the frequency, so the frequency rises with the code, and every unit draws current from the mirror at every code. The output switch (MNON 2/0.15, MPON 8/0.15) and the dump switch to vss (MNDUMP 1/0.15) both open in power-down.
 
 ## Headroom
 
-`make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31 and fine 15, the largest DAC currents, and prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA. Its operating point is the ring's metastable point, with every ring node at its switching point (0.75 V), which is where a starving device has the least room during a swing. The run recorded here is `signoff sim signoff/aucro.toml headroom --corner ss_n40C_1v62` on the current tables (folder build/signoff/headroom).
+`make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31, once at fine 0 and once at fine 15. Fine 15 gives the largest fine current now that the fine units feed the latch NMOS and are steered to the output while their bit is set. The bench prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA. Its operating point is the ring's metastable point, with every ring node at its switching point (0.75 V), which is where a starving device has the least room during a swing. The run recorded here is `signoff sim signoff/aucro.toml headroom --corner ss_n40C_1v62` on the current tables (folder build/signoff/headroom). The table gives the fine 15 case. At fine 0 the fine base keeps 81.4 mV, and every other figure of the table is the same to 0.1 mV.
 
 | Device | Role | Vds - Vdsat |
 |---|---|---|
