@@ -70,13 +70,13 @@ D rises with alpha, from 1.66 V at fine 15 to 1.76 V at fine 0 at code 9, about 
 
 ### How the sizes follow
 
-The core table (xschem/cells/aucro_core.py) follows from these figures in this order.
+The core table (xschem/cells/aucro_core.py) follows from these figures in this order. Steps 1 and 2 use the figures above, which come from the first sizing. Steps 3 to 5 give the current table, whose reasons come from the bench runs named in Design failures (Core), and its K and D have not been extracted again.
 
-1. The node capacitance is kept small. The switching devices are minimum length (loop inverter 1.0 um NMOS and 2.0 um PMOS, the PMOS twice the NMOS for equal edges), the latch inverter is half the loop inverter, and the park devices are 0.42/0.15. With the buffer taps and the wire this gives 17.6 fF.
-2. The stage current follows from f. For 300 MHz with D = 1.7 V the model needs K Vsat = 2 f (D + 2 Vsat) = 2.1 V/ns, which with the edge gain of 2.5 is a starved current of 2.1 V/ns x 17.6 fF / 2.5 = 15 uA a stage. Code 7 gives that at tt.
-3. Each NMOS reference diode is as wide as all the devices it drives (REFERENCE_RATIO of 8 loop devices, FINE_RATIO of 16 latch devices), so the DAC current is eight stage currents and the diode Vgs equals the starving Vgs.
-4. alpha is set by the width ratio of the tracking devices (TRACK 1.1/2 and 3.6/1.5 against LOOP 6/2 and 20/1.5, so 0.18) plus the fine share (ifine/16 a device). The ring stalls when alpha goes much above 0.37 and takes a wrong mode or holds the static pattern below about 0.15 (Design failures, Core), so we keep it near 0.23 at every code.
-5. The starving device areas come from matching (next section). Their lengths keep gm/I near 10 per volt at 300 MHz, and their widths keep Vdsat below 0.25 V at code 31 (0.21 V for the PMOS and 0.24 V for the NMOS at tt, op_tt_27C_1v80).
+1. The node capacitance is kept small. The switching devices are minimum length (loop inverter 1.0 um NMOS and 2.0 um PMOS, the PMOS twice the NMOS for equal edges), the latch NMOS is half the loop NMOS, and the park devices are 0.42/0.15. With the buffer taps and the wire this gave 17.6 fF. The latch PMOS has since been widened to 2.0 um, so that its starving device and not the switch sets its current at ss_n40C_1v62, which adds about 1 fF.
+2. The stage current follows from f. For 300 MHz with D = 1.7 V the model needs K Vsat = 2 f (D + 2 Vsat) = 2.1 V/ns, which with the edge gain of 2.5 is a starved current of 2.1 V/ns x 17.6 fF / 2.5 = 15 uA a stage.
+3. The coarse NMOS diode is four loop NMOS devices wide, so each loop NMOS is biased for a quarter of the DAC current (140 uA at code 12, so 35 uA by the mirror ratio, not measured). That is more than twice the 15 uA of step 2, so the edge gain and D of the first sizing no longer hold and must be extracted again for the model. The mirror into the PMOS diode is ten devices wide and the PMOS diode four, so each loop PMOS is biased for 2.5 times the loop NMOS current. The NMOS side then sets the stage current, and at the fast corner no balanced point has both starving devices saturated, which removed the small-swing mode. The DAC span of 80 to 235 uA then covers the fast corner at code 0 and the slow corner at code 31 (tuning, CI 4af7599).
+4. alpha is set by the tracking devices, 2.98/1.4 against the 8.5/1.4 loop NMOS (0.35) and 7.65/1.0 against the 30/1.0 loop PMOS (about 0.25), plus the fine share on the latch NMOS (ifine/8 a device through MNDF). The PMOS share was chosen to centre the fast corner on 300 MHz. Below about 0.25 on the NMOS side the fast corner kept the small-swing mode, and above about 0.45 the low codes stalled.
+5. The starving device areas come from matching (next section): 11.9 um^2 for the loop NMOS and 30 um^2 for the loop PMOS, the areas of the first sizing. Their lengths were shortened (1.4 and 1.0 um) to keep Vdsat low at the larger PMOS current.
 
 ## Matching
 
