@@ -71,31 +71,68 @@ def injected_charge(time, current):
     return float(np.sum(np.diff(time) * (current[1:] + current[:-1]) / 2))
 
 
-def join_step(time_saved, saved, time_restart, restarted):
-    """Largest step (V) where a restarted run meets the saved run it continues.
+def history_step(time_ref, ref, time_run, run, before):
+    """Largest difference (V) between a run and its reference before time before (s).
 
-    Each waveform of saved (name -> values) is extrapolated linearly from its
-    last two samples to the first sample of the same name in restarted, and
-    the largest difference is returned.
+    Every injection run repeats the reference run from the same start, so the
+    two must agree until the pulse begins. ref and run map waveform names to
+    values. Each waveform of run is interpolated onto the reference's time
+    points that lie before before, and the largest difference is returned.
     """
-    time_saved = np.asarray(time_saved, dtype=float)
-    time_restart = np.asarray(time_restart, dtype=float)
-    if time_saved.size < 2 or time_restart.size < 1:
-        raise MeasurementError("join: the saved run needs two samples and the restart one")
-    if time_restart[0] <= time_saved[-1]:
-        raise MeasurementError(
-            f"join: the restart begins at {time_restart[0] * 1e9:.6f} ns, "
-            f"not after the saved run ends at {time_saved[-1] * 1e9:.6f} ns"
-        )
-    missing = [name for name in saved if name not in restarted]
-    if not saved or missing:
-        raise MeasurementError(f"join: restart lacks {', '.join(missing) or 'every waveform'}")
-    fraction = (time_restart[0] - time_saved[-2]) / (time_saved[-1] - time_saved[-2])
+    time_ref = np.asarray(time_ref, dtype=float)
+    time_run = np.asarray(time_run, dtype=float)
+    missing = [name for name in ref if name not in run]
+    if not ref or missing:
+        raise MeasurementError(f"history: run lacks {', '.join(missing) or 'every waveform'}")
+    points = time_ref < before
+    if np.count_nonzero(points) < 2 or time_run.size < 2:
+        raise MeasurementError(f"history: fewer than two points before {before * 1e9:.3f} ns")
+    if time_run[0] > time_ref[0] or time_run[-1] < time_ref[points][-1]:
+        raise MeasurementError("history: the run does not span the reference before the pulse")
     steps = []
-    for name, values in saved.items():
-        before, last = float(values[-2]), float(values[-1])
-        steps.append(abs(float(restarted[name][0]) - (before + fraction * (last - before))))
+    for name, values in ref.items():
+        values = np.asarray(values, dtype=float)[points]
+        other = np.interp(time_ref[points], time_run, np.asarray(run[name], dtype=float))
+        if not (np.all(np.isfinite(values)) and np.all(np.isfinite(other))):
+            raise MeasurementError(f"history: {name} is not finite")
+        steps.append(float(np.max(np.abs(other - values))))
     return max(steps)
+
+
+def contributor_label(source):
+    """Short name of a noise source: the instance in the IP and its device.
+
+    m.xdut.xcore.xmns0.msky130_fd_pr__nfet_01v8 gives xcore_xmns0, and the
+    two model resistors of r.xdut.xbias.xrf0.x0.rbody give xbias_xrf0. A
+    source of the bench itself keeps its name (rref).
+    """
+    tokens = source.lower().split(".")
+    if len(tokens) < 2:
+        return source.lower()
+    path = tokens[1:]
+    if path[0] == "xdut":
+        path = path[1:]
+    return "_".join(path[:2]) if path else source.lower()
+
+
+def contributors(sources, count=5):
+    """The count largest noise contributors, grouped by contributor_label.
+
+    sources is what noise_sources returns. Returns a list of
+    (label, flicker share, other share), shares of the total in percent,
+    largest first. The other share is the thermal part (channel, gate and
+    terminal resistances).
+    """
+    total = sum(psd for psd, _ in sources.values())
+    if not sources or not total > 0:
+        raise MeasurementError("noise contributors: the spectrum holds no noise")
+    grouped = {}
+    for name, (psd, flicker) in sources.items():
+        label = contributor_label(name)
+        psd_sum, flicker_sum = grouped.get(label, (0.0, 0.0))
+        grouped[label] = (psd_sum + psd, flicker_sum + flicker)
+    ranked = sorted(grouped.items(), key=lambda item: item[1][0], reverse=True)[:count]
+    return [(label, 100 * flicker / total, 100 * (psd - flicker) / total) for label, (psd, flicker) in ranked]
 
 
 def phase_per_charge(dphi, charge):

@@ -46,13 +46,16 @@ tf v(mix) iref
 let mix_gain = transfer_function * iref_value
 print mix_gain
 
-* 1 MHz spectra, the stage one with every source listed
+* 1 MHz spectra with every source listed
+* The shared spectrum goes to a file named relative to the run folder, since
+* the bench names only one output file per deck.
 alter @iref[acmag] = 1
-noise v(mix) iref lin 1 1meg 1meg
+set filetype=ascii
+noise v(mix) iref lin 1 1meg 1meg 1
 let shared_psd = onoise_spectrum * onoise_spectrum
 print shared_psd
+write shared_noise.raw
 noise v(stage) iref lin 1 1meg 1meg 1
-set filetype=ascii
 write WAVEFORM_FILE
 .endc
 .end

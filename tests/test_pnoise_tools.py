@@ -5,8 +5,8 @@ import pytest
 
 import make_cases
 from aucro import MeasurementError
-from aucro.noise import (channel_devices, injected_charge, join_step, mean_phase_shift, noise_sources,
-                         read_noise_raw)
+from aucro.noise import (channel_devices, contributor_label, contributors, history_step, injected_charge,
+                         mean_phase_shift, noise_sources, read_noise_raw)
 
 PERIOD = 1 / make_cases.FREQUENCY
 THRESHOLD = make_cases.VDD / 2
@@ -58,23 +58,53 @@ def test_injected_charge_rejects_nan():
         injected_charge([0, 1e-12, 2e-12], [0, math.nan, 0])
 
 
-def test_join_step_of_a_continued_ramp():
-    time_saved = np.array([0.0, 1e-12, 2e-12])
-    saved = {"v(a)": np.array([0.5, 0.51, 0.52]), "v(b)": np.array([1.0, 1.0, 1.0])}
-    time_restart = np.array([4e-12, 6e-12])
-    assert join_step(time_saved, saved, time_restart, {"v(a)": [0.54, 0.56], "v(b)": [1.0, 1.0]}) \
-        == pytest.approx(0.0, abs=1e-12)
-    assert join_step(time_saved, saved, time_restart, {"v(a)": [0.54, 0.56], "v(b)": [1.003, 1.0]}) \
-        == pytest.approx(0.003, abs=1e-12)
+def test_history_step_before_the_pulse():
+    time_ref = np.array([0.0, 1e-12, 2e-12, 3e-12, 4e-12])
+    ref = {"v(a)": np.array([0.5, 0.51, 0.52, 0.53, 0.54]), "v(b)": np.ones(5)}
+    # the run takes its own points and leaves the reference from 3 ps, where its pulse begins
+    time_run = np.array([0.0, 1.5e-12, 2e-12, 3e-12, 4e-12])
+    run = {"v(a)": [0.5, 0.515, 0.52, 0.60, 0.70], "v(b)": [1.0, 1.0, 1.0, 1.2, 1.3]}
+    assert history_step(time_ref, ref, time_run, run, before=3e-12) == pytest.approx(0.0, abs=1e-12)
+    assert history_step(time_ref, ref, time_run, run, before=3.5e-12) == pytest.approx(0.2, abs=1e-12)
+    shifted = {"v(a)": [0.5, 0.515, 0.52, 0.60, 0.70], "v(b)": [1.0, 1.004, 1.0, 1.2, 1.3]}
+    assert history_step(time_ref, ref, time_run, shifted, before=3e-12) == pytest.approx(0.004 * 2 / 3, rel=1e-9)
 
 
-@pytest.mark.parametrize("time_restart, restarted, message", [
-    ([2e-12, 3e-12], {"v(a)": [0.52, 0.53]}, "not after"),
-    ([3e-12, 4e-12], {"v(b)": [0.52, 0.53]}, "lacks v\\(a\\)"),
+@pytest.mark.parametrize("time_run, run, before, message", [
+    ([0.0, 1e-12, 2e-12], {"v(b)": [0.5, 0.51, 0.52]}, 2e-12, "lacks v\\(a\\)"),
+    ([0.0, 1e-12, 2e-12], {"v(a)": [0.5, 0.51, 0.52]}, 0.5e-12, "fewer than two"),
+    ([0.5e-12, 1e-12, 2e-12], {"v(a)": [0.5, 0.51, 0.52]}, 2e-12, "does not span"),
+    ([0.0, 1e-12, 2e-12], {"v(a)": [0.5, math.nan, 0.52]}, 2e-12, "not finite"),
 ])
-def test_join_step_faults(time_restart, restarted, message):
+def test_history_step_faults(time_run, run, before, message):
     with pytest.raises(MeasurementError, match=message):
-        join_step([0.0, 1e-12, 2e-12], {"v(a)": [0.5, 0.51, 0.52]}, time_restart, restarted)
+        history_step([0.0, 1e-12, 2e-12], {"v(a)": [0.5, 0.51, 0.52]}, time_run, run, before)
+
+
+def test_contributor_labels():
+    assert contributor_label("m.xdut.xcore.xmns0.msky130_fd_pr__nfet_01v8") == "xcore_xmns0"
+    assert contributor_label("r.xdut.xbias.xrf0.x0.rbody") == "xbias_xrf0"
+    assert contributor_label("rref") == "rref"
+
+
+def test_contributors_ranked_and_split():
+    sources = {
+        "m.xdut.xcore.xmns0.msky130_fd_pr__nfet_01v8": (5.5e-24, 4.5e-24),
+        "r.xdut.xbias.xrf0.x0.rbody": (1.5e-24, 0.0),
+        "r.xdut.xbias.xrf0.x0.rhead": (1e-24, 0.0),
+        "m.xdut.xcore.xmps0.msky130_fd_pr__pfet_01v8": (2e-24, 0.5e-24),
+    }
+    ranked = contributors(sources, count=2)
+    assert [label for label, _, _ in ranked] == ["xcore_xmns0", "xbias_xrf0"]
+    assert ranked[0][1:] == pytest.approx((45.0, 10.0))
+    assert ranked[1][1:] == pytest.approx((0.0, 25.0))
+    # the same sources listed in the other order rank the same
+    assert contributors(dict(reversed(list(sources.items()))), count=2) == ranked
+
+
+def test_contributors_of_a_silent_spectrum():
+    with pytest.raises(MeasurementError, match="no noise"):
+        contributors({"rref": (0.0, 0.0)})
 
 
 def test_noise_sources_from_raw(tmp_path):
