@@ -3,6 +3,8 @@
 import argparse
 import sys
 
+import numpy as np
+
 from .edges import rising_edges
 from .errors import MeasurementError
 from .phases import (PHASE_NAMES, check_arrays, check_swing, check_tail, check_vdd,
@@ -51,6 +53,31 @@ def settle_time_ns(time, outputs, vdd, tolerance_deg=2.0, min_cycles=5, enable=0
         )
     check_swing(time, outputs, names, vdd, starts[first], starts[-1])
     return float((starts[first] - enable) * 1e9)
+
+
+def cycle_frequency_error_pct(time, values, vdd, steady_mhz, start, name="ph0", min_cycles=2):
+    """Largest frequency error of any single period of one output after start, in %.
+
+    Each period between two rises at vdd/2 after start (s) is compared with
+    steady_mhz, the frequency of a run that began with the bias at its
+    operating point, and the largest of |f/f_steady - 1| is returned. The
+    output must swing rail to rail after start and hold min_cycles whole
+    periods there.
+    """
+    time, (values,) = check_arrays(time, [values], (name,), count=1)
+    vdd = check_vdd(vdd)
+    if not (steady_mhz > 0 and np.isfinite(steady_mhz)):
+        raise ValueError(f"steady_mhz must be positive, got {steady_mhz}")
+    check_swing(time, [values], (name,), vdd, start, time[-1])
+    rises = rising_edges(time, values, vdd / 2)
+    rises = rises[rises >= start]
+    if len(rises) - 1 < min_cycles:
+        raise MeasurementError(
+            f"{name} has {max(len(rises) - 1, 0)} whole periods after {start * 1e9:.3f} ns, "
+            f"at least {min_cycles} needed"
+        )
+    cycle_mhz = 1e-6 / np.diff(rises)
+    return float(100 * np.max(np.abs(cycle_mhz / steady_mhz - 1)))
 
 
 def settle_file(path, vdd, tolerance_deg=2.0, min_cycles=5, enable=0.0, template="v(ph{})"):

@@ -8,17 +8,24 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aucro.bench import BenchError, cpu_seconds, main, simulate, trim_values  # noqa: E402
+from aucro.bench import BenchError, cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
 from aucro.phases import measure_phases, phase_vectors  # noqa: E402
-from aucro.settle import settle_time_ns  # noqa: E402
+from aucro.settle import cycle_frequency_error_pct, settle_time_ns  # noqa: E402
 from aucro.wrdata import read_wrdata  # noqa: E402
 
 DECK = Path(__file__).with_name("startup.sp")
+OSC = Path(__file__).with_name("osc.sp")
 ENABLE_S = 10e-12
 RUN_NS = 90
 RAMP_NS = 20
 RAMP_RUN_NS = 130
 INITIAL_TOLERANCE_V = 0.01
+
+# Every period from 50 ns after en is held against a run of the same codes
+# that began with the bias at its operating point.
+FREQUENCY_FROM_NS = 50
+STEADY_NS = 40
+STEADY_START_NS = 12
 LINE_TOLERANCE = 0.01
 RING = [f"v(xdut.n{i})" for i in range(8)]
 LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)"]
@@ -71,6 +78,12 @@ def run_delay_ns(time, columns, vdd):
     return (time[high[0]] - ENABLE_S) * 1e9
 
 
+def steady_mhz(environment, name, trim):
+    output = simulate(OSC, environment, name, {**trim_values(trim["coarse"], trim["fine"]),
+                                               "tstop": f"{STEADY_NS}n"})
+    return phases(output, environment.vdd, STEADY_START_NS * 1e-9).f_mhz
+
+
 def start(environment, name, trim, skew):
     output = simulate(DECK, environment, name,
                       {**trim_values(trim["coarse"], trim["fine"]), "tstop": f"{RUN_NS}n",
@@ -81,7 +94,9 @@ def start(environment, name, trim, skew):
     outputs = [columns[vector] for vector in phase_vectors()]
     settle = settle_time_ns(time, outputs, environment.vdd, enable=ENABLE_S)
     period = 1e-6 / measure_phases(time, outputs, environment.vdd, start=time[-1] * 0.6).f_mhz
-    return settle, line_settle_ns(time, columns, period), run_delay_ns(time, columns, environment.vdd)
+    steady = steady_mhz(environment, f"{name}_steady", trim)
+    error = cycle_frequency_error_pct(time, outputs[0], environment.vdd, steady, ENABLE_S + FREQUENCY_FROM_NS * 1e-9)
+    return settle, line_settle_ns(time, columns, period), run_delay_ns(time, columns, environment.vdd), error
 
 
 def ramp(environment):
@@ -96,8 +111,8 @@ def ramp(environment):
 
 
 def startup(environment):
-    cleared, cleared_lines, cleared_run = start(environment, "cleared", CLEARED, 0)
-    skewed, skewed_lines, skewed_run = start(environment, "skewed", SKEWED, 1)
+    cleared, cleared_lines, cleared_run, cleared_error = start(environment, "cleared", CLEARED, 0)
+    skewed, skewed_lines, skewed_run, skewed_error = start(environment, "skewed", SKEWED, 1)
     ramped = ramp(environment)
     return {
         "settle_ns": max(cleared, skewed),
@@ -106,6 +121,9 @@ def startup(environment):
         "settle_ramp_ns": ramped,
         "line_settle_ns": max(cleared_lines, skewed_lines),
         "run_delay_ns": max(cleared_run, skewed_run),
+        "freq_error_pct": max(cleared_error, skewed_error),
+        "freq_error_cleared_pct": cleared_error,
+        "freq_error_skewed_pct": skewed_error,
         "cpu_s": cpu_seconds(),
     }
 

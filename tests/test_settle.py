@@ -3,7 +3,7 @@ import pytest
 
 import make_cases
 from aucro import MeasurementError
-from aucro.settle import settle_time_ns
+from aucro.settle import cycle_frequency_error_pct, settle_time_ns
 
 VDD = make_cases.VDD
 PERIOD_NS = 1e9 / make_cases.FREQUENCY
@@ -80,3 +80,38 @@ def test_weak_swing_after_settling():
     outputs[7] = 0.9 + (outputs[7] - 0.9) * 0.5
     with pytest.raises(MeasurementError, match="ph7 does not swing to ground"):
         settle_time_ns(time, outputs, VDD)
+
+
+def chirped_output(slow_from_ns, slow_pct, stop_ns=60.0):
+    """ph0 at 300 MHz whose frequency falls by slow_pct from slow_from_ns on."""
+    time = make_cases.time_grid(stop_ns * 1e-9, 5e-12, seed=5)
+    frequency = np.where(time < slow_from_ns * 1e-9, make_cases.FREQUENCY,
+                         make_cases.FREQUENCY * (1 - slow_pct / 100))
+    position = np.concatenate([[0.0], np.cumsum(np.diff(time) * frequency[:-1])]) - 0.5
+    width = 60e-12 / (2 * np.arctanh(0.8)) * make_cases.FREQUENCY
+    return time, VDD * make_cases.square(position, 0.5, width)
+
+
+def test_cycle_frequency_error_of_a_late_slowdown():
+    time, values = chirped_output(slow_from_ns=40.0, slow_pct=2.0)
+    steady = make_cases.FREQUENCY * 1e-6
+    assert cycle_frequency_error_pct(time, values, VDD, steady, start=10e-9) == pytest.approx(2.0, abs=0.02)
+    # before the slowdown every period is at the steady frequency
+    assert cycle_frequency_error_pct(time[time < 39e-9], values[time < 39e-9], VDD, steady, start=10e-9) \
+        == pytest.approx(0.0, abs=0.02)
+    # errors of both signs count
+    assert cycle_frequency_error_pct(time, values, VDD, steady * 0.99, start=10e-9) == pytest.approx(1.0, abs=0.03)
+    assert cycle_frequency_error_pct(time, values, VDD, steady * 1.01, start=45e-9) == pytest.approx(2.97, abs=0.03)
+
+
+def test_cycle_frequency_error_faults():
+    time, values = chirped_output(slow_from_ns=40.0, slow_pct=2.0, stop_ns=20.0)
+    steady = make_cases.FREQUENCY * 1e-6
+    with pytest.raises(MeasurementError, match="whole periods"):
+        cycle_frequency_error_pct(time, values, VDD, steady, start=15e-9)
+    with pytest.raises(ValueError, match="steady_mhz"):
+        cycle_frequency_error_pct(time, values, VDD, 0.0, start=1e-9)
+    with pytest.raises(MeasurementError):
+        cycle_frequency_error_pct(time, values * 0.5, VDD, steady, start=1e-9)
+    with pytest.raises(MeasurementError):
+        cycle_frequency_error_pct(time, np.where(time > 10e-9, np.nan, values), VDD, steady, start=1e-9)
