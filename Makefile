@@ -29,7 +29,7 @@ build/netlists/%.spice: xschem/cells/%.py $(CELL_HELPERS) $(SCHEMATIC_TOOLS)
 .DEFAULT_GOAL := osc
 SIGNOFF_CONFIG := signoff/aucro.toml
 
-.PHONY: osc headroom park test check
+.PHONY: osc headroom park crossing static sensitivity mismatch200 test check
 osc: netlists
 	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
@@ -41,11 +41,28 @@ headroom: netlists
 park: netlists
 	signoff sim $(SIGNOFF_CONFIG) park --corner tt_27C_1v80 --samples 0 --out build/signoff/park
 
+# stacks that drive n1, at its crossings, at every corner
+crossing: netlists
+	signoff sim $(SIGNOFF_CONFIG) crossing --samples 0 --schematic -j 3 --out build/signoff/crossing
+
+# the static latched pattern with run high, coarse 31 and fine 15
+static: netlists
+	signoff sim $(SIGNOFF_CONFIG) static --corner tt_27C_1v80 --samples 0 --out build/signoff/static
+
+# 10 mV threshold steps in stage 0 of the core and in the buffer of ph0
+# (outside CI)
+sensitivity: netlists
+	signoff sim $(SIGNOFF_CONFIG) sensitivity --corner tt_27C_1v80 --samples 0 --schematic --out build/signoff/sensitivity
+
+# the osc bench over 200 mismatch samples (outside CI)
+mismatch200: netlists
+	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
+
 test:
 	$(PYTHON) -m pytest -q tests
 
 # the whole check of CI; signoff runs only benches that a row reads, so the
-# park and headroom benches are run here
-check: netlists test park headroom
+# park, headroom, crossing and static benches are run here
+check: netlists test park headroom crossing static
 	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

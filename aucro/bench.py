@@ -40,7 +40,7 @@ class Environment:
                 raise BenchError(f"{path} is missing")
 
 
-def compose(template, environment, name, values):
+def compose(template, environment, name, values, top_level=TOP_LEVEL):
     """Deck text of a bench template with its bench parameters set to values.
 
     The header, the cell netlist and the top level are included after the
@@ -61,7 +61,7 @@ def compose(template, environment, name, values):
     text = text[:match.start()] + params + text[line_end:]
     title, _, body = text.partition("\n")
     includes = (f".include {environment.header}\n.include {environment.netlist}\n"
-                f".include {TOP_LEVEL}\n")
+                f".include {top_level}\n")
     output = environment.folder / f"{name}.txt"
     body = body.replace("WAVEFORM_FILE", str(output)).replace("BENCH_DIR", str(ROOT / "benches"))
     deck = environment.folder / f"{name}.sp"
@@ -92,8 +92,8 @@ def run(deck, output, patterns=(), allowed=None):
     return log
 
 
-def simulate(template, environment, name, values):
-    deck, output = compose(template, environment, name, values)
+def simulate(template, environment, name, values, top_level=TOP_LEVEL):
+    deck, output = compose(template, environment, name, values, top_level)
     run(deck, output)
     return output
 
