@@ -44,6 +44,6 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 
 **Search runs too short for the slow corners.** At coarse code 0 the ring runs near 100 MHz at ff_85C_1v98 and 135 MHz at ss_n40C_1v62, and the 16 ns search runs held fewer than two whole periods after settling. Fix: the search judges the frequency of ph0 alone over 14 ns after 8 ns, the final osc run judges all eight outputs, and the tuning runs at code 0 last 40 ns.
 
-**Restarts from a saved state.** The pnoise injections restart from a steady state saved with `snsave`, and five behaviours of ngspice broke the first restart decks. `snsave` lowercases its file argument, which broke the folder name tt_27C_1v80, so the decks use relative lower-case names. `snload` loads a circuit only when the title of the running deck contains "script". `resume` leaves the run status unset, so batch mode ended with "incomplete or empty netlist" and exit code 1, and the restart decks now end with `quit`. A restart keeps the saved breakpoints, so the corners of the injection pulse were not hit, and the bench measures the delivered charge with an ammeter instead of trusting the set value. The `stop when` that ends the steady state logs a pause from doAnalyses, which the bench runner allows for that deck alone.
+**Restarts from a saved state.** The first pnoise bench restarted every injection from a steady state saved with `snsave`. Five behaviours of ngspice had to be worked round first (a lowercased file name, `snload` wanting "script" in the title, `resume` leaving the run status unset, kept breakpoints, and a pause logged by `stop when`). Even then the restart did not join the saved waveform away from 27 C. At ss_n40C_1v62 the first restarted step moved v(iref) from 0.7376 to 0.7247 V and the DAC gate line from 0.3408 to 0.3533 V, and the restarted ring ran at 237 MHz against 298 MHz (pnoise, ss_n40C_1v62, CI 4af7599 and a study copy of its decks). The same decks with the ss models at 27 C joined exactly, and `option temp` before `resume` changed nothing, so the restore misses part of the temperature update of the devices. Fix: no restarts. Every injection run repeats the reference run from the park snapshot with its pulse 12 ns or more after the start, and the bench checks that each run follows the reference to within 1 mV before its pulse. The largest difference was 0 mV at ss_n40C_1v62 on the first-cut core, which then gave -91.8 dBc/Hz there (`signoff sim` of pnoise at ss_n40C_1v62 on commit 3589cd8).
 
 **Error lines reported as keywords.** The bench runner collected ngspice errors with `findall` on a pattern with a group, so it kept only the keyword, its warning filter never applied and its messages read "error; Error". It now keeps the whole matching line.
