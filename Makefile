@@ -29,7 +29,7 @@ build/netlists/%.spice: xschem/cells/%.py $(CELL_HELPERS) $(SCHEMATIC_TOOLS)
 .DEFAULT_GOAL := osc
 SIGNOFF_CONFIG := signoff/aucro.toml
 
-.PHONY: osc headroom park crossing static sensitivity mismatch200 test check
+.PHONY: osc headroom park crossing static sensitivity modulation mismatch200 test check
 osc: netlists
 	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
@@ -53,6 +53,10 @@ static: netlists
 # (outside CI)
 sensitivity: netlists
 	signoff sim $(SIGNOFF_CONFIG) sensitivity --corner tt_27C_1v80 --samples 0 --schematic --out build/signoff/sensitivity
+
+# 0.1% of iref at 1 MHz against the pushing gain (outside CI)
+modulation: netlists
+	signoff sim $(SIGNOFF_CONFIG) modulation --corner tt_27C_1v80 --samples 0 --out build/signoff/modulation
 
 # the osc bench over 200 mismatch samples (outside CI)
 mismatch200: netlists

@@ -321,3 +321,27 @@ def _positive(**values):
     for name, value in values.items():
         if not (math.isfinite(value) and value > 0):
             raise ValueError(f"{name} must be positive, got {value}")
+
+
+def modulation_depth(edges, frequency_hz, start):
+    """Fractional frequency modulation at frequency_hz from rising-edge times (s).
+
+    The frequency of every period after start (s) is fitted by least squares
+    with a mean, a linear drift and a sine and cosine at frequency_hz. Returns
+    (amplitude / mean, mean) with the mean in Hz.
+    """
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 3 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise MeasurementError("modulation: fewer than three increasing edges after the start")
+    if not frequency_hz > 0:
+        raise ValueError(f"frequency_hz must be positive, got {frequency_hz}")
+    periods = np.diff(edges)
+    middles = (edges[1:] + edges[:-1]) / 2
+    if middles[-1] - middles[0] < 2 / frequency_hz:
+        raise MeasurementError("modulation: the edges span fewer than two modulation periods")
+    angle = 2 * math.pi * frequency_hz * middles
+    basis = np.column_stack([np.ones_like(middles), middles - middles[0], np.sin(angle), np.cos(angle)])
+    coefficients, *_ = np.linalg.lstsq(basis, 1 / periods, rcond=None)
+    mean = float(coefficients[0] + coefficients[1] * (middles[-1] - middles[0]) / 2)
+    return float(math.hypot(coefficients[2], coefficients[3]) / mean), mean

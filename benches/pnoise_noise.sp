@@ -46,10 +46,15 @@ tf v(mix) iref
 let mix_gain = transfer_function * iref_value
 print mix_gain
 
+* the same fractional current at 1 MHz, where the gate-line filters act
+alter @iref[acmag] = 1
+ac lin 1 1meg 1meg
+let mix_ac_1m = mag(v(mix)) * iref_value
+print mix_ac_1m
+
 * 1 MHz spectra with every source listed
 * The shared spectrum goes to a file named relative to the run folder, since
 * the bench names only one output file per deck.
-alter @iref[acmag] = 1
 set filetype=ascii
 noise v(mix) iref lin 1 1meg 1meg 1
 let shared_psd = onoise_spectrum * onoise_spectrum

@@ -6,7 +6,7 @@ import pytest
 import make_cases
 from aucro import MeasurementError
 from aucro.noise import (channel_devices, contributor_label, contributors, history_step, injected_charge,
-                         mean_phase_shift, noise_sources, read_noise_raw)
+                         mean_phase_shift, modulation_depth, noise_sources, read_noise_raw)
 
 PERIOD = 1 / make_cases.FREQUENCY
 THRESHOLD = make_cases.VDD / 2
@@ -170,3 +170,31 @@ def test_channel_devices_stop_at_rails_and_gates():
 def test_channel_devices_faults(subckt, node, message):
     with pytest.raises(MeasurementError, match=message):
         channel_devices(NETLIST, subckt, node)
+
+
+def modulated_edges(depth, carrier=300e6, fm=1e6, stop=4e-6, drift=0.0):
+    """Rising edges of a carrier whose frequency is carrier (1 + depth sin(2 pi fm t) + drift t)."""
+    time = np.linspace(0, stop, int(stop * carrier * 40))
+    frequency = carrier * (1 + depth * np.sin(2 * np.pi * fm * time) + drift * time)
+    cycles = np.concatenate([[0.0], np.cumsum(np.diff(time) * (frequency[1:] + frequency[:-1]) / 2)])
+    whole = np.arange(1, int(cycles[-1]))
+    return np.interp(whole, cycles, time)
+
+
+@pytest.mark.parametrize("depth", [1e-4, 3e-4])
+def test_modulation_depth_known(depth):
+    found, mean = modulation_depth(modulated_edges(depth, drift=2e3), 1e6, start=0.5e-6)
+    assert found == pytest.approx(depth, rel=0.02)
+    assert mean == pytest.approx(300e6 * (1 + 2e3 * 2.25e-6), rel=1e-4)
+    # modulation at another frequency is not taken for it
+    other, _ = modulation_depth(modulated_edges(depth, fm=2.5e6), 1e6, start=0.5e-6)
+    assert other < depth / 20
+
+
+def test_modulation_depth_faults():
+    with pytest.raises(MeasurementError, match="fewer than three"):
+        modulation_depth([1e-9, 2e-9], 1e6, start=0)
+    with pytest.raises(MeasurementError, match="two modulation periods"):
+        modulation_depth(np.arange(1, 300) / 300e6, 1e6, start=0)
+    with pytest.raises(MeasurementError, match="increasing"):
+        modulation_depth([3e-9, 2e-9, 4e-9, 5e-9], 1e6, start=0)
