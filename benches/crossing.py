@@ -32,12 +32,12 @@ def handle(device, parameter):
 
 
 def switching_chains(netlist):
-    """(label, edge, switches, starving, node device) of each stack that drives n1 and switches.
+    """(label, edge, switches, starving, node devices) of each stack that drives n1 and switches.
 
     A chain of nfets pulls n1 down at its falling crossing and a chain of
     pfets pulls it up at its rising one. Devices gated by a ring node switch,
     devices gated by neither a ring node nor run, runb or a rail starve, and
-    the node device is the one whose drain or source is n1.
+    the node devices are those whose drain or source is n1.
     """
     previous, opposite = f"n{(NODE - 1) % 8}", f"n{(NODE + 4) % 8}"
     chains = []
@@ -55,9 +55,9 @@ def switching_chains(netlist):
         edge = "fall" if kinds.pop() else "rise"
         starving = [device for device in chain if device[2] not in RING | CONTROLS]
         node_devices = [device for device in chain if f"n{NODE}" in (device[1], device[3])]
-        if not starving or len(node_devices) != 1:
-            raise BenchError(f"the {label} stack at n{NODE} has no starving device or no single node device")
-        chains.append((label, edge, switches, starving, node_devices[0]))
+        if not starving:
+            raise BenchError(f"the {label} stack at n{NODE} has no starving device")
+        chains.append((label, edge, switches, starving, node_devices))
     if not chains:
         raise BenchError(f"no switching stack drives n{NODE}")
     return chains
@@ -66,7 +66,7 @@ def switching_chains(netlist):
 def crossing(environment):
     code, _ = search_coarse(OSC, environment)
     chains = switching_chains(environment.netlist.read_text())
-    devices = {device[0]: device for _, _, switches, starving, node in chains for device in switches + starving + [node]}
+    devices = {device[0]: device for _, _, switches, starving, node in chains for device in switches + starving + node}
     previous = f"v(xdut.n{(NODE - 1) % 8})"
     vectors = ["v(xdut.n1)", previous] + [handle(device, parameter) for device in devices.values() for parameter in PARAMETERS]
 
@@ -108,17 +108,18 @@ def crossing(environment):
         return float(np.sum(np.diff(time[window]) * (current[1:] + current[:-1]) / 2))
 
     values = {"coarse_code": code}
-    for label, edge, switches, starving, node_device in chains:
+    for label, edge, switches, starving, node_devices in chains:
         for device in starving + switches:
             margin = abs(at(device, "vds", edge)) - abs(at(device, "vdsat", edge))
             values[f"{edge}_{label}_{device[0].lower()}_margin_mv"] = 1e3 * margin
         starving_current = sum(abs(at(device, "id", edge)) for device in starving)
         if not starving_current > 0:
             raise BenchError(f"the starving devices of the {label} stack carry no current at the {edge}")
-        values[f"{edge}_{label}_current_ratio"] = abs(at(node_device, "id", edge)) / starving_current
+        node_current = sum(abs(at(device, "id", edge)) for device in node_devices)
+        values[f"{edge}_{label}_current_ratio"] = node_current / starving_current
         values[f"{edge}_{label}_starving_ua"] = 1e6 * starving_current
         if label == "loop":
-            values[f"{edge}_{label}_charge_ratio"] = (charge(node_device, edge)
+            values[f"{edge}_{label}_charge_ratio"] = (sum(charge(device, edge) for device in node_devices)
                                                       / sum(charge(device, edge) for device in starving))
     values["cpu_s"] = cpu_seconds()
     return values
