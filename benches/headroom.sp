@@ -7,6 +7,10 @@
 
 * The operating point of the ring is its metastable point, every node at its
 * switching point, where the stage current has the least headroom of a swing.
+* Newton starts there, since at fine 15 it can otherwise land on the static
+* latched pattern.
+.nodeset v(xdut.n0)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.n2)={vdd/2} v(xdut.n3)={vdd/2}
++ v(xdut.n4)={vdd/2} v(xdut.n5)={vdd/2} v(xdut.n6)={vdd/2} v(xdut.n7)={vdd/2}
 
 .control
 op

@@ -60,8 +60,9 @@ SWITCH_CURRENT_LIMIT = 1e-8
 MIX_GAIN_TOLERANCE = 1e-3
 
 # pushing gain from iref at 9.9 and 10.1 uA, short runs from the park snapshot
+# that hold at least two whole periods after 4 ns
 PUSH = 0.01
-PUSH_NS = 14
+PUSH_NS = 20
 PUSH_START_NS = 4
 PUSH_CYCLES = 2
 

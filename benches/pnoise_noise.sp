@@ -24,8 +24,13 @@ emixn mix_n 0 xdut.icoarse 0 1
 emixp mix mix_n xdut.xcore.vpc 0 1
 
 .control
-* switching point, where loop stage 0 and latch inverter 1 leave n1 no current
+* switching point, where loop stage 0 and latch inverter 1 leave n1 no current,
+* found on a 10 mV grid and then on a 0.1 mV one
 dc vforce 0.3 1.5 0.01
+meas dc coarse_v when i(vring1)=0
+let from = coarse_v - 0.01
+let to = coarse_v + 0.01
+dc vforce $&from $&to 0.0001
 meas dc switch_v when i(vring1)=0
 alter vforce dc = $&switch_v
 op

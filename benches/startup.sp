@@ -10,19 +10,25 @@
 * core node starts at 0 V.
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd*skew} v(xdut.n2)=0 v(xdut.n3)={vdd*skew} v(xdut.n4)=0
 + v(xdut.n5)={vdd*skew} v(xdut.n6)=0 v(xdut.n7)={vdd*skew}
-.ic v(xdut.icoarse)=0 v(xdut.ifine)=0 v(xdut.xcore.vpc)=0 v(xdut.xcore.head0)=0
-+ v(xdut.xcore.loopp0)=0 v(xdut.xcore.loopn0)=0 v(xdut.xcore.foot0)=0 v(xdut.xcore.latchp0)=0
-+ v(xdut.xcore.latchn0)=0 v(xdut.xcore.head1)=0 v(xdut.xcore.loopp1)=0 v(xdut.xcore.loopn1)=0
-+ v(xdut.xcore.foot1)=0 v(xdut.xcore.latchp1)=0 v(xdut.xcore.latchn1)=0 v(xdut.xcore.head2)=0
-+ v(xdut.xcore.loopp2)=0 v(xdut.xcore.loopn2)=0 v(xdut.xcore.foot2)=0 v(xdut.xcore.latchp2)=0
-+ v(xdut.xcore.latchn2)=0 v(xdut.xcore.head3)=0 v(xdut.xcore.loopp3)=0 v(xdut.xcore.loopn3)=0
-+ v(xdut.xcore.foot3)=0 v(xdut.xcore.latchp3)=0 v(xdut.xcore.latchn3)=0 v(xdut.xcore.head4)=0
-+ v(xdut.xcore.loopp4)=0 v(xdut.xcore.loopn4)=0 v(xdut.xcore.foot4)=0 v(xdut.xcore.latchp4)=0
-+ v(xdut.xcore.latchn4)=0 v(xdut.xcore.head5)=0 v(xdut.xcore.loopp5)=0 v(xdut.xcore.loopn5)=0
-+ v(xdut.xcore.foot5)=0 v(xdut.xcore.latchp5)=0 v(xdut.xcore.latchn5)=0 v(xdut.xcore.head6)=0
-+ v(xdut.xcore.loopp6)=0 v(xdut.xcore.loopn6)=0 v(xdut.xcore.foot6)=0 v(xdut.xcore.latchp6)=0
-+ v(xdut.xcore.latchn6)=0 v(xdut.xcore.head7)=0 v(xdut.xcore.loopp7)=0 v(xdut.xcore.loopn7)=0
-+ v(xdut.xcore.foot7)=0 v(xdut.xcore.latchp7)=0 v(xdut.xcore.latchn7)=0
+.ic v(xdut.icoarse)=0 v(xdut.ifine)=0 v(xdut.xcore.hold)=0 v(xdut.xcore.bypass)=0
++ v(xdut.xcore.bypassb)=0 v(xdut.xcore.vpd)=0 v(xdut.xcore.vpc)=0 v(xdut.xcore.vpc1)=0
++ v(xdut.xcore.vpc2)=0 v(xdut.xcore.vpc3)=0 v(xdut.xcore.vpc4)=0 v(xdut.xcore.vpc5)=0
++ v(xdut.xcore.vpc6)=0 v(xdut.xcore.vpc7)=0 v(xdut.xcore.vpc8)=0 v(xdut.xcore.vpc9)=0
++ v(xdut.xcore.vpc10)=0 v(xdut.xcore.vpc11)=0 v(xdut.xcore.vpc12)=0 v(xdut.xcore.vpc13)=0
++ v(xdut.xcore.vpc14)=0 v(xdut.xcore.vpc15)=0 v(xdut.xcore.vpc16)=0 v(xdut.xcore.vpc17)=0
++ v(xdut.xcore.vpc18)=0 v(xdut.xcore.vpc19)=0 v(xdut.xcore.head0)=0 v(xdut.xcore.loopp0)=0
++ v(xdut.xcore.loopn0)=0 v(xdut.xcore.foot0)=0 v(xdut.xcore.latchp0)=0 v(xdut.xcore.latchn0)=0
++ v(xdut.xcore.head1)=0 v(xdut.xcore.loopp1)=0 v(xdut.xcore.loopn1)=0 v(xdut.xcore.foot1)=0
++ v(xdut.xcore.latchp1)=0 v(xdut.xcore.latchn1)=0 v(xdut.xcore.head2)=0 v(xdut.xcore.loopp2)=0
++ v(xdut.xcore.loopn2)=0 v(xdut.xcore.foot2)=0 v(xdut.xcore.latchp2)=0 v(xdut.xcore.latchn2)=0
++ v(xdut.xcore.head3)=0 v(xdut.xcore.loopp3)=0 v(xdut.xcore.loopn3)=0 v(xdut.xcore.foot3)=0
++ v(xdut.xcore.latchp3)=0 v(xdut.xcore.latchn3)=0 v(xdut.xcore.head4)=0 v(xdut.xcore.loopp4)=0
++ v(xdut.xcore.loopn4)=0 v(xdut.xcore.foot4)=0 v(xdut.xcore.latchp4)=0 v(xdut.xcore.latchn4)=0
++ v(xdut.xcore.head5)=0 v(xdut.xcore.loopp5)=0 v(xdut.xcore.loopn5)=0 v(xdut.xcore.foot5)=0
++ v(xdut.xcore.latchp5)=0 v(xdut.xcore.latchn5)=0 v(xdut.xcore.head6)=0 v(xdut.xcore.loopp6)=0
++ v(xdut.xcore.loopn6)=0 v(xdut.xcore.foot6)=0 v(xdut.xcore.latchp6)=0 v(xdut.xcore.latchn6)=0
++ v(xdut.xcore.head7)=0 v(xdut.xcore.loopp7)=0 v(xdut.xcore.loopn7)=0 v(xdut.xcore.foot7)=0
++ v(xdut.xcore.latchp7)=0 v(xdut.xcore.latchn7)=0
 
 .tran 10p {tstop}
 

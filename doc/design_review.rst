@@ -96,8 +96,8 @@ test or run that covers it.
      - A single-ended buffer threshold moves about 48 mV at ss_n40C_1v62,
        2 to 3% of duty against a 1% share.
      - medium
-     - Each buffer senses n[j] against n[j+4], with cross-coupled pairs at
-       both levels.
+     - Each buffer senses n[j] against n[j+4] with two equal inverter halves,
+       and a cross-coupled pair at the second level averages their edges.
      - osc duty_err_pct at every corner. The crossings outside CI have not
        been run.
    * - R9

@@ -1,4 +1,4 @@
-from _devices import inverter, mim, nmos, pmos, resistor
+from _devices import inverter, mim, nmos, pmos
 
 NAME = "aucro_bias"
 
@@ -11,52 +11,37 @@ UNIT = dict(W=4.0, L=1.0)
 CASCODE = dict(W=8.0, L=0.35)
 REFERENCE = dict(W=8.0, L=2.0)
 
-# About 400 kOhm and 3.5 pF with the DAC gates put the corner near 110 kHz,
-# a decade below the 1 MHz offset of the noise row.
-FILTER_SEGMENTS = 4
-SEGMENT_L = 110.0
-
 DEVICES = [
     # reference and its copies
     nmos("MNR", "iref", "iref", "vss", **REFERENCE,
          why="iref diode, long for low gm/I and matching"),
-    nmos("MNA", "vbpraw", "iref", "vss", **REFERENCE,
-         why="10 uA into the PMOS mirror branch"),
-    nmos("MNK", "vbpc", "iref", "vss", **REFERENCE,
-         why="10 uA into the cascode gate diode"),
+    nmos("MNA", "vbp", "iref", "vss", **REFERENCE, mult=4,
+         why="40 uA into the PMOS mirror branch, whose gm pulls the DAC gate line back within 10 ns of the enable kick"),
+    nmos("MNK", "vbpc", "iref", "vss", **REFERENCE, mult=2,
+         why="20 uA into the cascode gate diode, which the enable kick pulls down by 0.3 V"),
 
-    # PMOS mirror branch, a copy of two DAC units with their cascode
-    pmos("MPA", "mirror", "vbpraw", "vdd", **UNIT, mult=2,
-         why="two DAC units"),
-    pmos("MPAC", "vbpraw", "vbpc", "mirror", **CASCODE, mult=2,
-         why="two DAC cascodes, so the branch sees the DAC drain voltage"),
-    pmos("MPK", "vbpc", "vbpc", "vdd", W=2.0, L=1.0,
+    # PMOS mirror branch, a copy of eight DAC units with their cascode
+    pmos("MPA", "mirror", "vbp", "vdd", **UNIT, mult=8,
+         why="eight DAC units"),
+    pmos("MPAC", "vbp", "vbpc", "mirror", **CASCODE, mult=8,
+         why="eight DAC cascodes, so the branch sees the DAC drain voltage"),
+    pmos("MPK", "vbpc", "vbpc", "vdd", W=2.4, L=1.0, mult=2,
          why="cascode gate diode, leaves the units 50 mV over Vdsat at ss and -40 C"),
 
-    # gate line filter
     # The gate caps go to vss, so that a supply ramp leaves the gates low and
-    # the diodes start hard. Tied to vdd they follow the ramp and only the
-    # 10 uA sinks can pull them back, which takes about 200 ns.
-    mim("CF", "vbp", "vss", W=30.0, L=30.0, why="filter capacitor, 1.9 pF"),
+    # the diodes start hard. The DAC unit gates alone couple vbp to vdd, and
+    # a ramp then carries it up with the supply, which only the sink can pull
+    # back.
+    mim("CB", "vbp", "vss", W=30.0, L=30.0, why="DAC gate line to vss, 1.9 pF against the unit gates to vdd"),
     mim("CK", "vbpc", "vss", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
 
-    # The filter is bypassed while run is low, so that power-up and the DAC
-    # switch-on at enable are not slowed by the 40 us time constant.
-    nmos("MNBY", "vbpraw", "runb", "vbp", 1.0, 0.15, why="filter bypass, ohms against 400 kOhm"),
-    pmos("MPBY", "vbpraw", "run", "vbp", 1.0, 0.15, why="filter bypass, ohms against 400 kOhm"),
-
     # start-up timer, charged from the reference so that run stays low without iref
-    pmos("MPT", "charge", "vbpraw", "vdd", **UNIT, why="timer current, 5 uA"),
+    pmos("MPT", "charge", "vbp", "vdd", **UNIT, why="timer current, 5 uA"),
     pmos("MPTS", "timer", "onb", "charge", 1.0, 0.15, why="timer switch"),
     nmos("MNTR", "timer", "onb", "vss", 1.0, 0.15, why="timer reset while en is low"),
     mim("CT", "timer", "vss", W=7.0, L=7.0,
         why="timer capacitor, 100 fF reaches the threshold in about 18 ns at 5 uA"),
 ]
-
-DEVICES += [resistor(f"RF{k}", "vbpraw" if k == 0 else f"filter{k}",
-                     "vbp" if k == FILTER_SEGMENTS - 1 else f"filter{k + 1}", SEGMENT_L,
-                     why="filter segment, about 100 kOhm")
-            for k in range(FILTER_SEGMENTS)]
 
 # enable and run drivers
 DEVICES += (

@@ -1,21 +1,52 @@
-from _devices import inverter
+from _devices import nmos, pmos
 
 NAME = "aucro_buf"
 
 PINS = [("vdd", "inout"), ("vss", "inout"), ("inp", "in"), ("inn", "in"), ("out", "out")]
 
+# Each input inverter is sized for threshold matching within 2.5 um2 of gate per
+# pin, and is strong enough to switch near its own threshold on a 2 V/ns ramp.
+# The two halves meet only at the second level, where the cross-coupled pair
+# averages c and d, so each output edge follows the crossing of inp and inn.
+INPUT_N = dict(wn=2.7, ln=0.3)
+INPUT_P = dict(wp=9.0, lp=0.15)
+SECOND_N = dict(wn=1.4, ln=0.4)
+SECOND_P = dict(wp=2.0, lp=0.15)
+CROSS_N = dict(wn=0.8, ln=0.3)
+CROSS_P = dict(wp=1.6, lp=0.15)
+DRIVER_N = dict(W=1.2, L=0.15)
+DRIVER_P = dict(W=3.6, L=0.15)
 
-# The true and complement paths are identical and cross-coupled at each level,
-# so both output edges come from the crossing of inp and inn.
+
+def stage(tag, node_in, node_out, n, p, why_n, why_p):
+    """An inverter whose NMOS and PMOS lengths differ."""
+    return [
+        pmos(f"MP{tag}", node_out, node_in, "vdd", p["wp"], p["lp"], why=why_p),
+        nmos(f"MN{tag}", node_out, node_in, "vss", n["wn"], n["ln"], why=why_n),
+    ]
+
+
+INPUT_WHY = ("input NMOS, 0.81 um2 for 5 mV of threshold sigma, as the PMOS",
+             "input PMOS, 1.35 um2 for 5 mV of threshold sigma, minimum length to switch near mid-rail")
+SECOND_WHY = ("second level, 0.56 um2 so its threshold adds about 0.6 ps",
+              "second level, minimum length for a rise as fast as the fall")
+CROSS_WHY = ("cross-couple, about half the second level, averages the c and d edges",
+             "cross-couple, about half the second level, averages the c and d edges")
+
 DEVICES = (
-    inverter("1A", "inp", "a", 0.5, 1.0, "input, small load on the ring node")
-    + inverter("1B", "inn", "b", 0.5, 1.0, "input, small load on the ring node")
-    + inverter("XA", "b", "a", 0.42, 0.42, "weak cross-couple, aligns a and b")
-    + inverter("XB", "a", "b", 0.42, 0.42, "weak cross-couple, aligns a and b")
-    + inverter("2C", "a", "c", 0.5, 1.0, "second level")
-    + inverter("2D", "b", "d", 0.5, 1.0, "second level")
-    + inverter("YC", "d", "c", 0.42, 0.42, "weak cross-couple, aligns c and d")
-    + inverter("YD", "c", "d", 0.42, 0.42, "weak cross-couple, aligns c and d")
-    + inverter("3", "d", "out", 1.0, 2.0, "driver, clock pin plus 20 fF in 200 ps")
-    + inverter("3D", "c", "dummy", 1.0, 2.0, "dummy driver, equal load on c and d")
+    stage("1A", "inp", "a", INPUT_N, INPUT_P, *INPUT_WHY)
+    + stage("1B", "inn", "b", INPUT_N, INPUT_P, *INPUT_WHY)
+    + stage("2C", "a", "c", SECOND_N, SECOND_P, *SECOND_WHY)
+    + stage("2D", "b", "d", SECOND_N, SECOND_P, *SECOND_WHY)
+    + stage("YC", "d", "c", CROSS_N, CROSS_P, *CROSS_WHY)
+    + stage("YD", "c", "d", CROSS_N, CROSS_P, *CROSS_WHY)
+    + [
+        pmos("MP3", "out", "d", "vdd", **DRIVER_P,
+             why="driver, three times the NMOS for equal edges at ss, clock pin and 20 fF in 200 ps"),
+        nmos("MN3", "out", "d", "vss", **DRIVER_N, why="driver, clock pin and 20 fF"),
+        # Gate-only copies of the driver give c the load of d without a
+        # switching drain, which would cost current.
+        pmos("MP3D", "vdd", "c", "vdd", **DRIVER_P, why="dummy driver gate, equal load on c and d"),
+        nmos("MN3D", "vss", "c", "vss", **DRIVER_N, why="dummy driver gate, equal load on c and d"),
+    ]
 )

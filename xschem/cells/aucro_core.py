@@ -1,4 +1,4 @@
-from _devices import mos
+from _devices import mim, mos, resistor
 
 NAME = "aucro_core"
 
@@ -6,43 +6,103 @@ PINS = [("vdd", "inout"), ("vss", "inout"), ("icoarse", "in"), ("ifine", "in"), 
     (f"n{i}", "inout") for i in range(8)
 ]
 
-# Starving devices are sized for matching first (area), then for Vdsat at the
-# largest code.
-LOOP_N = dict(W=8.5, L=1.4)
-LOOP_P = dict(W=30.0, L=1.0)
-FINE_N = dict(W=1.0, L=1.0)
-TRACK_N = dict(W=2.98, L=1.4)
-TRACK_P = dict(W=7.65, L=1.0)
+# Every stage has its switches at the rail and its starving device at the
+# node. A switch then sees the full supply as Vgs, and while it is off the
+# node between it and the starving device only drifts to the starving
+# device's cutoff, so no stored charge reaches the node at a crossing.
+LOOP_N = dict(W=14.0, L=0.5, nf=2)
+LOOP_P = dict(W=64.0, L=0.15, nf=8)
+SWITCH_N = dict(W=12.0, L=0.15)
+SWITCH_P = dict(W=28.0, L=0.15)
+RUN_N = dict(W=60.0, L=0.15)
+RUN_P = dict(W=120.0, L=0.15)
 
-# The coarse diode is four loop devices wide, so each loop NMOS carries a
-# quarter of the DAC current. The DAC span then covers the spread between the
-# fast corner at code 0 and the slow corner at code 31.
-COARSE_DIODE = 4
+TRACK_N = dict(W=2.8, L=0.5, nf=1)
+TRACK_P = dict(W=15.4, L=0.15, nf=2)
+FINE_N = dict(W=8.0, L=1.0, nf=1)
+LATCH_N = dict(W=1.5, L=0.3)
+LATCH_P = dict(W=2.25, L=0.15)
 
-# The loop PMOS carries 2.5 times the loop NMOS current. At the fast corner
-# this leaves no bias point with both starving devices saturated, where the
-# ring would otherwise settle into a small-swing mode near 650 MHz.
-COARSE_MIRROR = 10
-PMOS_DIODE = 4
+# By the mirror ratios each loop NMOS may carry 4.1 times the DAC current
+# and each loop PMOS 10 times, less the switch drops. At a crossing the two
+# edges then carry 0.8 to 1.6 times each other's current over the corners.
+COARSE_DIODE = dict(W=7.3, L=1.5, nf=2, mult=1)
+COARSE_MIRROR = dict(W=7.4, L=0.5, nf=2, mult=1)
+PMOS_DIODE = dict(W=14.0, L=0.15, nf=2, mult=1)
+FINE_DIODE = dict(W=1.0, L=1.0, nf=1, mult=8)
 
-FINE_DIODE = 8
+# PMOS gate-line low-pass, 20 segments of about 100 kOhm and 1.9 pF
+FILTER_SEGMENTS = 20
+SEGMENT_L = 110.0
+FILTER_CAP = dict(W=30.0, L=30.0, mult=1)
 
 # nodes that park high, a snapshot of the running mode
 PARK_HIGH = (1, 3, 4, 6)
 
 
+def device(name, model, d, g, s, b, size, why):
+    size = dict(size)
+    nf = size.pop("nf", 1)
+    return {**mos(name, model, d, g, s, b, **size, why=why), "nf": nf}
+
+
+def nfet(name, d, g, s, size, why):
+    return device(name, "nfet_01v8", d, g, s, "vss", size, why)
+
+
+def pfet(name, d, g, s, size, why):
+    return device(name, "pfet_01v8", d, g, s, "vdd", size, why)
+
+
 DEVICES = [
-    # coarse reference
-    mos("MNDC", "nfet_01v8", "icoarse", "icoarse", "vss", "vss", **LOOP_N, mult=COARSE_DIODE,
-        why="coarse diode, a quarter of the DAC current in each loop NMOS"),
-    mos("MNMC", "nfet_01v8", "vpc", "icoarse", "vss", "vss", **LOOP_N, mult=COARSE_MIRROR,
-        why="coarse mirror into the PMOS diode, 2.5 times the DAC current"),
-    mos("MPDC", "pfet_01v8", "vpc", "vpc", "vdd", "vdd", **LOOP_P, mult=PMOS_DIODE,
-        why="coarse PMOS diode, at the current density of the loop PMOS"),
+    # coarse references
+    nfet("MNDC", "icoarse", "icoarse", "vss", COARSE_DIODE,
+         "coarse diode, long for low flicker on the unfiltered NMOS line, Vgs low enough for the DAC cascodes at ss"),
+    nfet("MNMC", "vpd", "icoarse", "vss", COARSE_MIRROR,
+         "coarse mirror into the PMOS diode, 2.2 times the DAC current, 58 mV over Vdsat at ss"),
+    pfet("MPDC", "vpd", "vpd", "vdd", PMOS_DIODE,
+         "PMOS diode, 0.22 of a loop PMOS at the same length"),
 
     # fine reference
-    mos("MNDF", "nfet_01v8", "ifine", "ifine", "vss", "vss", **FINE_N, mult=FINE_DIODE,
-        why="fine diode, eight latch NMOS starving devices"),
+    nfet("MNDF", "ifine", "ifine", "vss", FINE_DIODE,
+         "fine diode, each latch fine device mirrors all of it"),
+]
+
+# The PMOS line is low-passed right at the starving gates. Its bypass is
+# closed while run is low and for 35 to 99 ns after run rises, so the
+# line finishes charging and takes the kick of the starting ring before the
+# filter is left on its own. The NMOS line is not filtered: at ss and 1.62 V
+# no kit switch conducts at its level (0.9 to 1.2 V), so a bypass could not
+# charge it.
+BYPASS_N = dict(W=4.0, L=0.15)
+BYPASS_P = dict(W=16.0, L=0.15)
+HOLD_CAP = dict(W=6.0, L=6.0, mult=1)
+
+DEVICES += [
+    # bypass hold-off after run rises
+    pfet("MPH", "hold", "runb", "vdd", dict(W=0.42, L=8.0), "hold-off charge, long for about 1 uA"),
+    nfet("MNH", "hold", "runb", "vss", dict(W=1.0, L=0.15), "hold-off reset while parked"),
+    mim("CH", "hold", "vss", **HOLD_CAP, why="hold-off capacitor, 75 fF holds the bypass 35 to 99 ns after run"),
+    pfet("MPHB", "bypass", "hold", "vdd", dict(W=1.0, L=0.15), "hold-off inverter"),
+    nfet("MNHB", "bypass", "hold", "vss", dict(W=0.5, L=0.15), "hold-off inverter"),
+    pfet("MPHC", "bypassb", "bypass", "vdd", dict(W=1.0, L=0.15), "bypass gate driver"),
+    nfet("MNHC", "bypassb", "bypass", "vss", dict(W=0.5, L=0.15), "bypass gate driver"),
+]
+
+DEVICES += [resistor(f"RVPC{k}", "vpd" if k == 0 else f"vpc{k}",
+                     "vpc" if k == FILTER_SEGMENTS - 1 else f"vpc{k + 1}", SEGMENT_L,
+                     why="filter segment, about 100 kOhm")
+            for k in range(FILTER_SEGMENTS)]
+DEVICES += [
+    mim("CVPC", "vpc", "vss", **FILTER_CAP,
+        why="filter capacitor, to vss so that a supply ramp leaves the line low and the stages strong"),
+    nfet("MNBYVPC", "vpd", "bypass", "vpc", BYPASS_N, "filter bypass, for the line at ss"),
+    pfet("MPBYVPC", "vpd", "bypassb", "vpc", BYPASS_P, "filter bypass, for the line at ff"),
+
+    # half-size dummies with their drain and source on the line take back
+    # the charge that the bypass leaves on it at release
+    nfet("MNDYVPC", "vpc", "bypassb", "vpc", dict(BYPASS_N, W=BYPASS_N["W"] / 2), "bypass charge dummy, half the bypass NMOS"),
+    pfet("MPDYVPC", "vpc", "bypass", "vpc", dict(BYPASS_P, W=BYPASS_P["W"] / 2), "bypass charge dummy, half the bypass PMOS"),
 ]
 
 for i in range(8):
@@ -50,40 +110,40 @@ for i in range(8):
 
     # loop stage i drives n[i+1]
     DEVICES += [
-        mos(f"MPW{i}", "pfet_01v8", f"head{i}", "runb", "vdd", "vdd", W=4.0, L=0.15,
-            why="run switch, a few mV at the stage current"),
-        mos(f"MPS{i}", "pfet_01v8", f"loopp{i}", "vpc", f"head{i}", "vdd", **LOOP_P,
-            why="loop starving, 30 um2 for matching, short for Vdsat at 2.5 times the NMOS current"),
-        mos(f"MPI{i}", "pfet_01v8", node_out, node_in, f"loopp{i}", "vdd", W=2.0, L=0.15,
-            why="loop inverter, twice the NMOS for equal edges"),
-        mos(f"MNI{i}", "nfet_01v8", node_out, node_in, f"loopn{i}", "vss", W=1.0, L=0.15,
-            why="loop inverter, small for low node load"),
-        mos(f"MNS{i}", "nfet_01v8", f"loopn{i}", "icoarse", f"foot{i}", "vss", **LOOP_N,
-            why="loop starving, 12 um2 for matching"),
-        mos(f"MNW{i}", "nfet_01v8", f"foot{i}", "run", "vss", "vss", W=2.0, L=0.15,
-            why="run switch, a few mV at the stage current"),
+        pfet(f"MPW{i}", f"head{i}", "runb", "vdd", RUN_P,
+             "run switch, wide so that its drop leaves the starving device its Vgs"),
+        pfet(f"MPI{i}", f"loopp{i}", node_in, f"head{i}", SWITCH_P,
+             "loop switch, wide for a small drop under the starving source"),
+        pfet(f"MPS{i}", node_out, "vpc", f"loopp{i}", LOOP_P,
+             "loop starving, 9.6 um2 for matching, short for headroom at ss"),
+        nfet(f"MNS{i}", node_out, "icoarse", f"loopn{i}", LOOP_N,
+             "loop starving, 7 um2 for matching"),
+        nfet(f"MNI{i}", f"loopn{i}", node_in, f"foot{i}", SWITCH_N,
+             "loop switch, sets the trip, 1.8 um2 for matching"),
+        nfet(f"MNW{i}", f"foot{i}", "run", "vss", RUN_N,
+             "run switch, wide so that its drop leaves the starving device its Vgs"),
     ]
 
     # latch inverter drives n[i] from n[i+4]
     node_in, node_out = f"n{(i + 4) % 8}", f"n{i}"
     DEVICES += [
-        mos(f"MPLC{i}", "pfet_01v8", f"latchp{i}", "vpc", "vdd", "vdd", **TRACK_P,
-            why="latch starving, a quarter of the loop PMOS so alpha tracks coarse"),
-        mos(f"MPL{i}", "pfet_01v8", node_out, node_in, f"latchp{i}", "vdd", W=2.0, L=0.15,
-            why="latch inverter, wide enough that the starving device sets its current at ss"),
-        mos(f"MNL{i}", "nfet_01v8", node_out, node_in, f"latchn{i}", "vss", W=0.5, L=0.15,
-            why="latch inverter, half the loop inverter"),
-        mos(f"MNLC{i}", "nfet_01v8", f"latchn{i}", "icoarse", "vss", "vss", **TRACK_N,
-            why="latch starving, 0.35 of the loop NMOS so alpha tracks coarse"),
-        mos(f"MNLF{i}", "nfet_01v8", f"latchn{i}", "ifine", "vss", "vss", **FINE_N,
-            why="latch starving, fine share, one of the eight devices that MNDF mirrors"),
+        pfet(f"MPL{i}", f"latchp{i}", node_in, "vdd", LATCH_P,
+             "latch switch, small for node load, its mismatch costs little"),
+        pfet(f"MPLC{i}", node_out, "vpc", f"latchp{i}", TRACK_P,
+             "latch starving, 0.24 of the loop PMOS, so alpha tracks coarse"),
+        nfet(f"MNLC{i}", node_out, "icoarse", f"latchn{i}", TRACK_N,
+             "latch starving, 0.2 of the loop NMOS, so alpha tracks coarse"),
+        nfet(f"MNLF{i}", node_out, "ifine", f"latchn{i}", FINE_N,
+             "latch starving, fine share, as wide as MNDF for steps of about 0.13%"),
+        nfet(f"MNL{i}", f"latchn{i}", node_in, "vss", LATCH_N,
+             "latch switch, small for node load, its mismatch costs little"),
     ]
 
     # park devices, the same pair on every node for equal load
     high = i in PARK_HIGH
     DEVICES += [
-        mos(f"MPP{i}", "pfet_01v8", f"n{i}", "run" if high else "vdd", "vdd", "vdd", W=0.42, L=0.15,
-            why="park pull-up, minimum, stages are off while parked"),
-        mos(f"MNP{i}", "nfet_01v8", f"n{i}", "vss" if high else "runb", "vss", "vss", W=0.42, L=0.15,
-            why="park pull-down, minimum, stages are off while parked"),
+        pfet(f"MPP{i}", f"n{i}", "run" if high else "vdd", "vdd", dict(W=0.42, L=0.15),
+             "park pull-up, minimum, stages are off while parked"),
+        nfet(f"MNP{i}", f"n{i}", "vss" if high else "runb", "vss", dict(W=0.42, L=0.15),
+             "park pull-down, minimum, stages are off while parked"),
     ]

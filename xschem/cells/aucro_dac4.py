@@ -5,21 +5,21 @@ NAME = "aucro_dac4"
 BITS = 4
 PINS = dac_pins("f", BITS)
 
-# A fine unit is 2.3/2, 0.29 of a bias mirror device by W/L (about 1.4 uA),
-# which moves the frequency by 0.07 to 0.19% near 300 MHz. The fine current feeds the latch NMOS, where more
-# current raises the frequency, so units are steered to iout while their bit
-# is 1. The mirror load stays the same at every code.
-UNIT = dict(W=2.3, L=2.0)
-CASCODE = dict(W=4.6, L=0.35)
+# A fine unit is 6.9/2, 0.86 of a bias mirror device by W/L (about 4 uA).
+# The fine current feeds the latch NMOS, where more current lowers the
+# frequency, so units are steered to iout while their bit is 0. The mirror
+# load stays the same at every code.
+UNIT = dict(W=6.9, L=2.0)
+CASCODE = dict(W=13.8, L=0.35)
 BASE = dict(W=4.0, L=1.0)
 BASE_CASCODE = dict(W=8.0, L=0.35)
 BASE_UNITS = 1
 
 DEVICES = [
     # output and dump switches below the cascodes, off in power-down
-    nmos("MNON", "iout", "on", "output", 2.0, 0.15, why="output switch, up to 27 uA"),
-    pmos("MPON", "iout", "onb", "output", 8.0, 0.15, why="output switch, the PMOS carries 27 uA at ss"),
-    nmos("MNDUMP", "dump", "on", "vss", 1.0, 0.15, why="dump switch, up to 22 uA to vss"),
+    nmos("MNON", "iout", "on", "output", 4.0, 0.15, why="output switch, up to 70 uA"),
+    pmos("MPON", "iout", "onb", "output", 16.0, 0.15, why="output switch, the PMOS carries 70 uA at ss"),
+    nmos("MNDUMP", "dump", "on", "vss", 2.0, 0.15, why="dump switch, up to 63 uA to vss"),
 
     pmos("MPB", "base", "vbp", "vdd", **BASE, mult=BASE_UNITS,
          why="base, small so that the latch current follows coarse"),
@@ -38,9 +38,9 @@ for k in range(BITS):
              why=f"bit {k} cascode to vss, equal to the one to iout"),
 
         # steering by the cascode gates, one at vbpc and the other at vdd
-        nmos(f"MNO{k}", f"out{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
-        pmos(f"MPO{k}G", f"out{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
-        nmos(f"MND{k}", f"dump{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
-        pmos(f"MPD{k}G", f"dump{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
+        nmos(f"MNO{k}", f"out{k}", f"bar{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
+        pmos(f"MPO{k}G", f"out{k}", f"bar{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
+        nmos(f"MND{k}", f"dump{k}", f"f{k}", "vbpc", 0.42, 0.15, why="gate switch, minimum, the bits are static"),
+        pmos(f"MPD{k}G", f"dump{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
     ]
     DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, minimum, the bits are static")

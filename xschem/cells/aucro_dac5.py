@@ -5,11 +5,11 @@ NAME = "aucro_dac5"
 BITS = 5
 PINS = dac_pins("c", BITS)
 
-# A unit is the bias mirror device (5 uA), which keeps the coarse step near
-# 300 MHz at about 2.5% at tt_27C_1v80.
-UNIT = dict(W=4.0, L=1.0)
+# A unit is the bias mirror device made 10% wider (5.5 uA), which lifts code
+# 31 clear of 350 MHz at the slow corner with the buffer load on every node.
+UNIT = dict(W=4.4, L=1.0)
 CASCODE = dict(W=8.0, L=0.35)
-BASE_UNITS = 16
+BASE_UNITS = 12
 
 DEVICES = [
     # The output switch sits below the cascodes, where its drop costs headroom
@@ -18,7 +18,7 @@ DEVICES = [
     nmos("MNON", "iout", "on", "output", 8.0, 0.15, why="output switch, NMOS half for the fast corner"),
 
     pmos("MPB", "base", "vbp", "vdd", **UNIT, mult=BASE_UNITS,
-         why="base, 80 uA keeps code 0 below 250 MHz at the fast corner"),
+         why="base, 66 uA keeps code 0 below 237 MHz at the fast corner"),
     pmos("MPBC", "output", "vbpc", "base", **CASCODE, mult=BASE_UNITS,
          why="base cascode, 8/0.35 for a low Vsg that leaves the units 50 mV at ss"),
 ]
@@ -27,7 +27,7 @@ for k in range(BITS):
     units = 2 ** k
     DEVICES += [
         pmos(f"MPU{k}", f"unit{k}", "vbp", "vdd", **UNIT, mult=units,
-             why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 5 uA"),
+             why=f"bit {k}, {units} unit{'s' if units > 1 else ''} of 5.5 uA"),
         pmos(f"MPC{k}", "output", f"gate{k}", f"unit{k}", **CASCODE, mult=units,
              why=f"bit {k} cascode, as the base cascode, switched at its gate"),
 

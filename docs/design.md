@@ -215,6 +215,62 @@ A base of 16 units (MPB, 16 x 4/1, with MPBC, 16 x 8/0.35) gives about 80 uA at 
 
 A base of one 4/1 unit gives 5 uA. Bit k has 2^k units of 2.3/2 (about 1.4 uA each), each with two cascodes of 4.6/0.35, one to the output (MPO) and one to a dump node (MPD). The bit steers its units at the cascode gates. While the bit is 1 the output cascode gate is at vbpc and the dump cascode gate at vdd, and a clear bit swaps them. The fine current feeds the latch NMOS starving devices alone, where more current raises the frequency, so the frequency rises with the code, and every unit draws current from the mirror at every code. The output switch (MNON 2/0.15, MPON 8/0.15) and the dump switch to vss (MNDUMP 1/0.15) both open in power-down.
 
+## Output buffer
+
+Each aucro_buf takes one ring node on inp and its opposite node on inn, and ph[k] follows inp. The node and its opposite ramp in mirror image, so an edge that is timed from their crossing keeps the duty cycle even where a single inverter threshold would not (a threshold 48 mV off mid-rail costs 2 to 3% of duty at ss_n40C_1v62 on a 1.2 V/ns ramp).
+
+### How it works
+
+The buffer is two identical halves. Inverter 1A turns inp into a and 2C turns a into c; 1B and 2D do the same from inn to b and d. A cross-coupled pair (YC, YD) joins c and d, and the driver (MP3, MN3) makes out from d. On a rising output edge inp rises and inn falls, so a falls through MN1A and b rises through MP1B. Each input inverter switches close to where its own input crosses its threshold, and the cross-coupled pair pulls c and d to one common edge, which then lies halfway between the a and b edges. A threshold error in either half therefore moves the output by less than half as much as it moves its own half, and an input threshold that sits away from the crossing moves the a and b edges in opposite directions, which cancels. c carries gate-only copies of the driver (MP3D, MN3D) so that both halves see the same load without a second switching output.
+
+The input stage sets both the matching and the load on the ring, so it was sized first. The kit's threshold mismatch is 3.36 mV um for nfet_01v8, times its geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), and 5.86 mV um for pfet_01v8. Within the 2.5 um^2 of gate that the core allows per pin, 0.81 um^2 of NMOS (2.7/0.3, 5.1 mV) and 1.35 um^2 of PMOS (9/0.15, 5.0 mV) give equal sigmas. The PMOS is at minimum length because a longer pfet_01v8 has a far higher threshold: with the same NMOS, going from 0.15 to 0.2 um lowers the inverter's switching point by about 90 mV. A long, weak PMOS made the b edge lag the a edge by 110 to 170 ps on a 2 V/ns ramp, so b alone set the output and the PMOS carried twice the weight of the NMOS (see Design failures). The input stage is also strong, so that a and b switch close to the input threshold rather than when their load has been charged, and both devices of each input inverter share the timing.
+
+The second level and the cross-coupled pair are sized so that their own mismatch adds little to that of the inputs, and the driver's PMOS is three times its NMOS, which gives equal rise and fall delays at ss_n40C_1v62. With a PMOS only twice the NMOS the output rose 39 ps later than it fell at that corner, a duty error of -1.2%.
+
+### Matching
+
+The buffer study bench (bufstudy.py) drives one buffer from two mirrored ramps, each an ideal source behind 3 kOhm into 15 fF, from 0.083 to 0.944 of the supply with a crossing at mid-rail, and loads it with 4 fF and 8 ohm of wire, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF. The ramp slope is 2.0 V/ns at tt_27C_1v80, 1.2 V/ns at ss_n40C_1v62 and 3.0 V/ns at ff_85C_1v98. The rising edge of the output at vdd/2 is timed from the crossing of the two sources.
+
+In a copy of the netlist each device in turn got a threshold step of 10 mV, as a source of -10 mV in series with an NMOS gate or +10 mV with a PMOS gate (bufsens.py). The table gives the shift of the rising edge per mV, the device's threshold sigma from the coefficients above, and their product. Devices below 0.1 ps are left out of the table but not of the sum.
+
+| Device | W/L (um) | Threshold sigma | Rising edge | Edge sigma |
+|---|---|---|---|---|
+| MN1A (input NMOS on the rising input) | 2.7/0.3 | 5.07 mV | 0.179 ps/mV | 0.91 ps |
+| MP1B (input PMOS on the falling input) | 9/0.15 | 5.04 mV | 0.202 ps/mV | 1.02 ps |
+| MN1B, MP1A (the other input devices) | | 5.07, 5.04 mV | -0.067, -0.057 ps/mV | 0.34, 0.29 ps |
+| MN2D (second level) | 1.4/0.4 | 6.47 mV | 0.089 ps/mV | 0.58 ps |
+| MP2C (second level) | 2/0.15 | 10.69 mV | 0.034 ps/mV | 0.36 ps |
+| MPYD, MNYC (cross-coupled pair) | 1.6/0.15, 0.8/0.3 | 11.95, 12.94 mV | -0.035, -0.009 ps/mV | 0.42, 0.12 ps |
+| MP3 (driver) | 3.6/0.15 | 7.97 mV | 0.084 ps/mV | 0.67 ps |
+| all sixteen devices, root sum of squares | | | | 1.78 ps |
+
+One degree is 9.26 ps at 300 MHz, so one output edge has a sigma of 0.192 degrees and a spacing, the difference of two outputs, 0.272 degrees. The plan gives the buffers 0.28 degrees. The same bench with the kit's mismatch models (bufmc.py, MC_MM_SWITCH=1 and seeds 1 to 30) gives an edge sigma of 1.80 ps, which is 0.275 degrees of spacing, and seeds 1 to 200 give 1.66 ps and 0.254 degrees. The duty error moves by 0.1% (sigma) over the same samples.
+
+The sensitivities scale roughly with the inverse of the node slope. The same sixteen steps at tt_27C_1v80 give a buffer spacing sigma of 0.329 degrees at 1.5 V/ns, 0.218 at 3 V/ns and 0.192 at 4 V/ns, so the share holds only if the resized core keeps its crossing slope at 2 V/ns or more. On the first sizing of the core the ring nodes crossed at 4.7 V/ns rising and 3.4 V/ns falling at tt_27C_1v80, so the buffer's share there is smaller than the figure above, which holds for the 2 V/ns that the core is designed to.
+
+### Corners
+
+The study bench at each corner and crossing, with symmetric ramps at the slopes above and with ring-like ramps whose rising and falling slopes differ and cross above mid-rail:
+
+| Corner | Ramps (rise/fall, crossing) | Duty error | 10 to 90% rise/fall at the pin | Current |
+|---|---|---|---|---|
+| tt_27C_1v80 | 2.0 V/ns, mid-rail | +0.47% | 110/97 ps | 61.5 uA |
+| ss_n40C_1v62 | 1.2 V/ns, mid-rail | -0.10% | 151/113 ps | 48.8 uA |
+| ff_85C_1v98 | 3.0 V/ns, mid-rail | +0.89% | 108/87 ps | 107.9 uA |
+| ss_n40C at 1.98 V | 1.2 V/ns, mid-rail | -0.08% | 104/89 ps | 73.2 uA |
+| ff_85C at 1.62 V | 3.0 V/ns, mid-rail | +0.71% | 120/105 ps | 60.1 uA |
+| tt_27C_1v80 | 2.4/1.7 V/ns, 0.61 vdd | -0.75% | 107/119 ps | 78.1 uA |
+| tt_27C_1v80 | 4.7/3.4 V/ns, 0.61 vdd | -0.12% | 107/100 ps | 62.6 uA |
+| ss_n40C_1v62 | 1.6/0.8 V/ns, 0.53 vdd | -0.42% | 151/115 ps | 70.1 uA |
+
+The current includes the flip-flop clock pin and the wire, and it grows with the time that the inputs spend between the rails, so a ring with slower edges than the core's design figure costs more. Eight buffers at tt_27C_1v80 draw 0.49 mA against the plan's 0.5 mA. The input capacitance per pin, from the charge that one rising input takes, is 17.0 fF at tt_27C_1v80 (15.3 fF at ss_n40C_1v62 and 18.2 fF at ff_85C_1v98), so each ring node carries about 34 fF of buffer input.
+
+The averaging works best when the two ramps cross at or above mid-rail, as on the first core (0.53 of the supply at ss_n40C_1v62 and 0.61 at tt_27C_1v80, where the rising edge is the faster one). With both ramps at 2 V/ns crossing at 0.65 of the supply the duty error is -1.3% at tt_27C_1v80, and a crossing at 0.4 of the supply gives +2.8%, +2.1% and +3.4% at tt, ss and ff, and up to +4.8% when the falling edge is the faster one. The input inverters then switch up to 190 ps apart, more than the cross-coupled pair can average. A cross-coupled pair of 1.2/0.3 and 2.4/0.15 keeps every one of these cases within 0.85%, but costs 8 uA a buffer and raises the spacing share to 0.300 degrees, so the core's crossing level decides which of the two is used.
+
+### In the ring
+
+With the first core each ring node gains about 34 fF from its two buffer inputs, against about 14 fF of its own, and the osc search no longer reaches 300 MHz at any corner. At coarse code 31 and fine code 8 the ring runs at 128 to 153 MHz, and the outputs are in order at every corner and crossing with a duty error of 0.41% (tt_27C_1v80), 0.09% (ss_n40C_1v62), 0.52% (ff_85C_1v98), 0.27% (ss_n40C at 1.98 V) and 0.15% (ff_85C at 1.62 V). Over the 30 mismatch samples of the osc bench at tt_27C_1v80, at the same codes (134 to 150 MHz), the largest spacing error is 2.01 degrees (one sample over 2) and the spacing sigma over all 240 spacings is 0.76 degrees, which includes the first core's own mismatch. These runs are copies of the osc search decks with the codes and stop time changed (ringrun.py), measured by the aucro package from 25 ns to 60 ns.
+
 ## Headroom
 
 `make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31, once at fine 0 and once at fine 15. Fine 15 gives the largest fine current now that the fine units feed the latch NMOS and are steered to the output while their bit is set. The bench prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA. Its operating point is the ring's metastable point, with every ring node at its switching point (0.75 V), which is where a starving device has the least room during a swing. The run recorded here is `signoff sim signoff/aucro.toml headroom --corner ss_n40C_1v62` on the current tables (folder build/signoff/headroom). The table gives the fine 15 case. At fine 0 the fine base keeps 81.4 mV, and every other figure of the table is the same to 0.1 mV.

@@ -22,6 +22,50 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 
 **Phase noise.** The impulse-sensitivity estimate gives -80.4 dBc/Hz at tt on the first sizing (pnoise, tt_27C_1v80), against -95 dBc/Hz. Cause: the ring term (-80.6) is set by the flicker noise of the minimum-length loop inverter NMOS, which is 82% of the stage noise current. Not fixed yet: the row stays pending, and the same larger inverter devices that matching needs are the lever.
 
+**Node load of the enlarged buffer inputs.** With buffer input devices of 1/1 (NMOS) and 2/0.6 (PMOS), sized for matching, the first core reached only 181.2 MHz at coarse 31 (osc, tt_27C_1v80), because two such inputs roughly triple the load of a ring node. Fix: the stage was rebuilt and resized around a node of about 120 fF (next entries).
+
+**Slow sequential mode after the reorder.** With the switches moved to the rails and the starving devices to the nodes, and the loop NMOS and PMOS starving currents within 30% of each other, the ring ran at 60 to 105 MHz at coarse 31 with one pair of nodes moving at a time (core study, tt_27C_1v80). Cause: between the NMOS switch threshold and vdd minus the PMOS switch threshold both paths conduct and their currents nearly cancel, so a stage drove its node only once its input had passed the far threshold. Fix: the NMOS side is the stronger one at a crossing (1.3 to 1.6 times), so a stage trips at its NMOS switch, and the run and loop switches were widened so that their drop no longer takes Vgs from the starving devices (the run switches alone gave 10%).
+
+**Ratioed NMOS switch.** A narrow NMOS switch (2/0.3) that should have put the trip near mid-supply slowed the ring to 147 to 175 MHz at coarse 31 (core study, tt_27C_1v80), since it also limited the falling edge. Fix: wide minimum-length switches again.
+
+**Weak latch and a large spacing response.** With latch tracking devices at 0.05 of the loop devices, a 10 mV gate offset on one loop PMOS moved the spacings by 6.0 degrees rss in an even and odd pattern (sensitivity run, tt_27C_1v80, coarse 11). Cause: the opposite nodes were coupled too weakly to hold the two halves of the ring together. Fix: the tracking share was raised to 0.2 to 0.3 (2.1 degrees per 10 mV), and the loop PMOS got more current (1.0 degree per 10 mV).
+
+**Longer loop PMOS.** A loop PMOS of L = 0.3 um (14 to 19 um2) raised its gm/I, so the response grew to 2.8 to 3.1 degrees per 10 mV and the ring slowed to 176 MHz at coarse 11 (core study, tt_27C_1v80). Fix: the loop PMOS stays at 0.15 um and gets its area from width (64 um).
+
+**Latch switches too large.** Latch switches of 4/0.3 and 6/0.15 cost 7% of frequency at coarse 31 at ss_n40C_1v62 (352 against 378 MHz, core study), and range_high gave 348.7 MHz there (tuning). Fix: 1.5/0.3 and 2.25/0.15, 370.6 MHz (tuning, ss_n40C_1v62).
+
+**Fine trim backwards in the rebuilt core.** With the starving devices at the node, more latch NMOS current lowers the frequency, so fine 0 to 15 moved 378.0 to 377.3 MHz at coarse 31 at ss_n40C_1v62 and ran backwards at every corner with steps near 0.01% (tuning). Fix: the fine DAC steers its units to iout while their bit is 0, the unit was tripled (6.9/2), and each latch fine device is as wide as the whole fine diode (8/1), which gives steps of 0.07 to 0.26% at the three corners (fine).
+
+**NMOS gate line out of reach of any bypass at ss.** With the low-pass on both coarse lines and a transmission-gate bypass, the cleared start at ss_n40C_1v62 and coarse 0 left the NMOS line at 0.80 V against 0.94 V after 90 ns, and the ring ran with periods of 12 to 20 ns (startup). Cause: at 1.62 V and -40 C neither an NMOS pass device (Vgs 0.68 V) nor a PMOS one (Vsg 0.94 V against a threshold near 1 V with body effect) conducts at the line's level. Fix for now: the NMOS line is not filtered (the NMOS starving gates sit on icoarse), and only the PMOS line, whose level (0.4 to 1.2 V) one of the two pass devices always reaches, is filtered.
+
+**Filtered lines charged too slowly for the start-up timer.** With 1.9 pF on each line and the bypass opening when run rises, the lines were up to 40% short when run rose at coarse 0 and then settled through 2 MOhm over microseconds, so the cleared start gave one or two periods in 90 ns (startup, all three corners). Fix: the bypass stays closed for a few tens of ns after run rises (a long PMOS charging 75 fF), and its devices were widened from minimum to 4/0.15 and 16/0.15, with half-size dummies that take back their charge at release.
+
+**Supply-ramp start at ss.** With the supply ramp and en tied high at ss_n40C_1v62, run rises 82 ns after the start and icoarse is still 10% low (0.85 against 0.94 V) at 130 ns, so the ring at coarse 0 and fine 0 runs with 8.9 ns periods and the run ends after 4 whole periods, one short of what the startup bench needs (startup, ss_n40C_1v62). The PMOS line capacitor was moved from vdd to vss, which settles that line 20 ns sooner but does not change the count. Not fixed yet: the delay comes from the bias cell, and fine 0 is now the slowest fine code.
+
+**Shared noise from the unfiltered coarse diode.** With the NMOS gate line unfiltered, the core coarse diode (3.4/0.5, 1.7 um2) gave 92% of the shared noise at 1 MHz, 96% of it flicker, so the shared term was -97.4 dBc/Hz and the estimate -94.7 dBc/Hz (pnoise, tt_27C_1v80). Fix: the diode is 7.3/1.5 (11 um2), sized for the same Vgs, which gives -100.7 dBc/Hz shared and -96.1 dBc/Hz in all (pnoise, tt_27C_1v80). The longer diode tracks the loop NMOS less well over the code, so the coarse step near 300 MHz grew from 2.7 to 3.1% at tt and from 3.3 to 4.0% at ff (fine).
+
+## Buffers
+
+The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), which drives one buffer from two mirrored ramps behind 3 kOhm at 2 V/ns at tt_27C_1v80, and from osc runs as named.
+
+**Buffer mismatch over its share.** The first buffer (input inverters of 0.5/0.15 NMOS and 1/0.15 PMOS, 44 mV and 15 mV of threshold sigma) gave an edge sigma of 14.5 ps on the study bench, a spacing sigma of 2.2 degrees against the 0.28 degree share. MN1A alone gave 13.3 ps. Cause: every device was at minimum area. Fix: the resize below, 2.16 um^2 of gate per input pin.
+
+**Input PMOS too long, so one half set the edge.** Scaling the first buffer by area with 0.4 to 0.5 um lengths (NMOS 2/0.5, PMOS 3.6/0.4) gave 0.40 degrees of spacing sigma and 70 uA. Cause: a pfet_01v8 of 0.4 um has a much higher threshold than one of 0.15 um, so the input inverters switched about 0.15 V below mid-rail and the b edge came 110 to 170 ps after the a edge. The output followed b, MP1B carried twice the weight of MN1A, and the cross-coupled pair at the first level drew 13.6 uA fighting the input stage. Fix: a minimum-length input PMOS (9/0.15) with a 2.7/0.3 NMOS, which switches near mid-rail at tt_27C_1v80.
+
+**One path to the driver.** Dropping the c half and its cross-coupled pair saved current but gave a duty error of -2.8% at tt_27C_1v80 and -6.3% at ss_n40C_1v62. Cause: both output edges then ran through the same inverters, whose rise and fall delays differ. Fix: two equal halves to the second level, averaged there.
+
+**NMOS inputs under a cross-coupled PMOS load.** Putting the whole 2.5 um^2 of each pin into one NMOS, with a cross-coupled PMOS pair as the pull-up, gave 1.2 to 3.5 degrees of spacing sigma and 85 to 137 uA, and one sizing did not toggle at all at ss_n40C_1v62. Cause: the edge came from the contention between the input NMOS and the PMOS pair, so the PMOS thresholds moved it by 0.6 to 1.8 ps/mV. Not used.
+
+**Shared source devices did not make the input stage differential.** Joining the NMOS sources of both input inverters, and the PMOS sources, through one long device each gave duty errors of -12% to -16% with ring-like ramps at ss_n40C_1v62. Cause: a differential input leaves the shared source still, so each half still compared its input with its own threshold. Not used.
+
+**Averaging too weak for asymmetric ramps.** A low-current sizing with long input devices (NMOS 1.5/0.6, PMOS 7.5/0.2, weak second-level pair) met matching and current with symmetric ramps but gave -3.6% of duty when the ramps rose at 2.4 and fell at 1.7 V/ns and crossed at 0.61 of the supply, as on the ring. Cause: the output followed mostly the b half (MN1A 0.13 ps/mV against MP1B 0.33 ps/mV), and the input stage switched well after its input had passed its threshold. Fix: a strong input stage, so that both devices of each input inverter take part, and a cross-coupled pair at the second level of about half the strength of the second-level inverters.
+
+**Driver PMOS too weak at the slow corner.** With the driver PMOS twice its NMOS (3/0.15 and 1.5/0.15) the output rose in 180 ps and fell in 92 ps at ss_n40C_1v62, and the duty error was -1.2% there. Fix: a 3.6/0.15 PMOS on a 1.2/0.15 NMOS, which gives -0.10% at ss_n40C_1v62 and +0.89% at ff_85C_1v98.
+
+**Duty error when the ramps cross low.** With the ramps crossing at 0.4 of the supply the buffer's duty error is +2.8% at tt_27C_1v80, +2.1% at ss_n40C_1v62 and +3.4% at ff_85C_1v98, and +4.8% at ss_n40C_1v62 when the falling ramp is twice as steep as the rising one. Cause: the input inverters switch near mid-rail, so their edges fall up to 190 ps apart, and the cross-coupled pair at the second level, sized for current and matching, cannot average a gap that large. Not fixed: the first core crosses at 0.53 to 0.61 of the supply, where the error is below 1%. A pair of 1.2/0.3 and 2.4/0.15 holds 0.85% in every case at 8 uA more a buffer and 0.300 degrees of spacing share, and is the fallback if the resized core crosses low.
+
+**The first core cannot drive the new input load.** With the resized buffers the osc search fails at every corner (osc, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98, and both crossings: ph0 rises once after 8 ns at code 11, or has only two periods at the fast crossing), and the ring runs at 140 MHz at code 31 at tt_27C_1v80. Cause: each ring node now carries two buffer inputs of 17 fF each instead of about 2 fF, so the node capacitance of the first core roughly triples. The core is being resized for 2.5 um^2 of buffer gate per pin, and osc is to be rerun with it.
+
 ## DACs
 
 **Units carried 29% less than the bias branch.** The first DACs had their power switch in the sources, which dropped 27 mV at 114 uA, and each unit gave 3.56 uA instead of 5 uA (operating point of osc at tt_27C_1v80). Cause: the drop comes straight off the units' Vgs, at a gm/I of about 12. Fix: the switch was moved below the cascodes, where its drop costs headroom and no accuracy.
@@ -33,6 +77,8 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 **Coarse step too large.** With 7 uA units the coarse step near 300 MHz was 3.8%, and the nearest code gave 307 MHz (osc, tt_27C_1v80), outside 294 to 306 MHz. Fix: the unit is the bias mirror device itself (5 uA), and the step is 2.7% (fine, tt_27C_1v80).
 
 **Fine step too large.** With 0.63 uA fine units one fine step moved the frequency by 0.63% at the code nearest 300 MHz (fine, tt_27C_1v80), against a limit of 0.3%. Fix: 0.42/3 units, which gave 0.23 to 0.24% a step at tt. They were later replaced by 2.3/2 units on the latch NMOS alone (see the fine trim failure under Core).
+
+**Coarse cascodes in triode behind a strong core diode.** With the coarse diode at 0.6 V of overdrive (icoarse at 1.31 V at ss_n40C_1v62, coarse 31), the coarse DAC cascodes were 53 mV into triode (headroom bench). Fix: the coarse diode and the loop NMOS were widened by the same factor of 1.56, which leaves the cascodes 53.7 mV.
 
 ## Bias
 
@@ -47,3 +93,5 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 **Restarts from a saved state.** The first pnoise bench restarted every injection from a steady state saved with `snsave`. Five behaviours of ngspice had to be worked round first (a lowercased file name, `snload` wanting "script" in the title, `resume` leaving the run status unset, kept breakpoints, and a pause logged by `stop when`). Even then the restart did not join the saved waveform away from 27 C. At ss_n40C_1v62 the first restarted step moved v(iref) from 0.7376 to 0.7247 V and the DAC gate line from 0.3408 to 0.3533 V, and the restarted ring ran at 237 MHz against 298 MHz (pnoise, ss_n40C_1v62, CI 4af7599 and a study copy of its decks). The same decks with the ss models at 27 C joined exactly, and `option temp` before `resume` changed nothing, so the restore misses part of the temperature update of the devices. Fix: no restarts. Every injection run repeats the reference run from the park snapshot with its pulse 12 ns or more after the start, and the bench checks that each run follows the reference to within 1 mV before its pulse. The largest difference was 0 mV at ss_n40C_1v62 on the first-cut core, which then gave -91.8 dBc/Hz there (`signoff sim` of pnoise at ss_n40C_1v62 on commit 3589cd8).
 
 **Error lines reported as keywords.** The bench runner collected ngspice errors with `findall` on a pattern with a group, so it kept only the keyword, its warning filter never applied and its messages read "error; Error". It now keeps the whole matching line.
+
+**Study decks without the kit's compatibility mode.** Core study decks run in plain ngspice gave 368.3 MHz at coarse 31 at ss_n40C_1v62 where the tuning bench gave 348.7 MHz from the same netlist. Cause: signoff starts ngspice with `ngbehavior=hsa` (the log then notes a scale of 1e-6 for instance and model parameters), and the plain runs lacked it. Fix: study decks use the start-up file that signoff writes (SPICE_USERINIT_DIR).
