@@ -5,12 +5,18 @@
 .options num_threads=1
 .include BENCH_DIR/fixture.spice
 
-* The operating point of the ring is its metastable point, every node at its
-* switching point, where the stage current has the least headroom of a swing.
-* Newton starts there, since at fine 15 it can otherwise land on the static
-* latched pattern.
-.nodeset v(xdut.n0)={vdd/2} v(xdut.n1)={vdd/2} v(xdut.n2)={vdd/2} v(xdut.n3)={vdd/2}
-+ v(xdut.n4)={vdd/2} v(xdut.n5)={vdd/2} v(xdut.n6)={vdd/2} v(xdut.n7)={vdd/2}
+* Every ring node is held at mid-supply, where the stage current has the
+* least headroom of a swing. A .nodeset there is not enough, because at
+* fine 15 Newton then lands on the static latched pattern.
+vforce ring 0 {vdd/2}
+vring0 xdut.n0 ring 0
+vring1 xdut.n1 ring 0
+vring2 xdut.n2 ring 0
+vring3 xdut.n3 ring 0
+vring4 xdut.n4 ring 0
+vring5 xdut.n5 ring 0
+vring6 xdut.n6 ring 0
+vring7 xdut.n7 ring 0
 
 .control
 op
