@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 XSCHEM ?= xschem
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -24,6 +25,33 @@ build/netlists/%.spice: xschem/cells/%.py $(CELL_HELPERS) $(SCHEMATIC_TOOLS)
 	$(XSCHEM) -r -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' \
 		-o $(@D) -N $(@F) xschem/$*.sch
 	$(PYTHON) xschem/check_netlist.py $< $@
+
+# drawn core
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout
+layout: build/gds/aucro_core.gds
+
+build/gds/aucro_core.gds: layout/aucro_core.tcl
+	@mkdir -p $(@D)
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null
+	@test -s $@
+
+# the drawn core on its own: DRC, LVS, the core row and the layout fault
+.PHONY: core-signoff
+core-signoff: netlists layout
+	signoff run signoff/aucro_core.toml
+
+.PHONY: png
+png: docs/aucro_core.png docs/aucro_core_bus.png
+
+docs/aucro_core.png: build/gds/aucro_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py $< $@
+
+# the node bus round the hole, with the node devices of quadrant 0 below it
+docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
+	$(PYTHON_EXE) tools/layout_png.py --window -12 -18 12 6 --size 800 $< $@
 
 # main job: the osc bench at the typical corner
 .DEFAULT_GOAL := osc
@@ -67,6 +95,7 @@ test:
 
 # the whole check of CI; signoff runs only benches that a row reads, so the
 # park, headroom, crossing and static benches are run here
-check: netlists test park headroom crossing static
+check: netlists layout test park headroom crossing static
 	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
+	signoff run signoff/aucro_core.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -95,3 +95,27 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 **Error lines reported as keywords.** The bench runner collected ngspice errors with `findall` on a pattern with a group, so it kept only the keyword, its warning filter never applied and its messages read "error; Error". It now keeps the whole matching line.
 
 **Study decks without the kit's compatibility mode.** Core study decks run in plain ngspice gave 368.3 MHz at coarse 31 at ss_n40C_1v62 where the tuning bench gave 348.7 MHz from the same netlist. Cause: signoff starts ngspice with `ngbehavior=hsa` (the log then notes a scale of 1e-6 for instance and model parameters), and the plain runs lacked it. Fix: study decks use the start-up file that signoff writes (SPICE_USERINIT_DIR).
+
+## Layout
+
+The runs named here are `signoff sim` runs with the extracted core: osc on the whole oscillator with aucro_core given its layout in the configuration and the estimated ring-node loads taken out, and the core bench of signoff/aucro_core.toml. The first entries were met on the earlier core table (small inverters at the nodes, starving devices at the rails), which the layout was drawn for first. The present table puts the starving devices at the nodes, and its layout reuses the bus, the bands and the trims.
+
+**Node wiring far above its estimate.** The first drawn core put 12.3 fF of wiring on every ring node against the 5 fF that the top level assumed, half of it on the node bus round the hole and half in the node devices' own wiring. The whole oscillator then needed coarse code 30 for 299 MHz at tt_27C_1v80 and reached only 243 MHz at code 31 at ss_n40C_1v62 (osc). The coupling between nodes cost more than its share, since neighbours on the bus switch 90 to 135 degrees apart: with the node-to-node capacitors moved to ground the core bench ran 14% faster at the same currents. Fix so far: each signal track of the bus runs between grounded shields on minimum-width met2. Contacting the latch gate above the n device, which removed a 5.8 um riser of the latch input beside the home strips, took another 0.3 fF and most of the coupling to the opposite node away and ran the core bench 3% faster at tt_27C_1v80. The nodes carry 12.1 fF, almost all of it to ground, and osc now needs code 26 at tt (301 MHz) and 10 at ff, while ss still gives only 259 MHz at code 31. Not fixed: the coarse range and the stage current must be sized for about 12 fF of drawn wiring per node, and function at ss_n40C_1v62 and range_high fail on the extracted core until then. The wiring is most of the node load: in the core bench at ss_n40C_1v62 with the currents of code 31, the extracted core with 12.4 fF per node ran at 252 MHz, at 327 MHz with every ring-node capacitor scaled to 0.65 (8 fF) and at 417 MHz scaled to 0.4 (5 fF).
+
+**Even and odd spacings alternated.** With four bus tracks side by side and no shields between them, every node had the same total capacitance within 0.1%, but the pairs that run together round a corner are shortened on their inner track, so the couplings n[k] to n[k+1] came to 1.44 fF for an even k and 2.07 fF for an odd one (0.80 against 0.43 fF to n[k+2]). The spacings alternated by up to 0.38 degree (osc, tt_27C_1v80, spacing_err_deg 0.38). Fix: shields between all signal tracks, which brought the node-to-node couplings to 0.8 fF and within 2% of each other.
+
+**The two stages of a quadrant loaded their internal nets differently.** With both stages' islands packed into one band the loop and tail nets of the second stage came out up to 17% heavier (loopn 10.2 against 12.0 fF). Islands one slot width apart, tracks symmetric about their stage's straps and the stage_trim dummy lengths brought every pair within 0.05 fF. Before the trim the core bench gave 0.24 degree at ff_85C_1v98 (alternating), after it 0.06 degree, and 0.02 to 0.03 degree at tt_27C_1v80.
+
+**A bus without inner shields alternated again.** Four signal tracks 0.9 um apart with a shield only outside the outer and inside the inner track cut the node wiring to 10.7 fF (spread 0.26%) and ran the core bench 6.7% faster at tt_27C_1v80, but the node-to-node couplings split into 1.07 against 1.59 fF and 0.50 against 0.20 fF again, and the spacings alternated by 0.48 degree at tt_27C_1v80 and 0.56 degree at ff_85C_1v98. The shields between the tracks were kept.
+
+**Nodes shorted at the bus corners.** When the bus events were moved closer to the corners, those of the second slot fell inside the corner square that the next quadrant draws as a continuous track, which shorted n0 to n1, n2 to n3 and so on (LVS). Fix: every track piece is drawn from the event where it starts to the one where it ends, round the corner if it has one.
+
+**Rule errors while drawing.** Magic's full rules found notches where via pads stood out of 0.3 um tracks, too little li at the tap contacts, poly contacts 0.230 um from p diffusion (0.235 needed), p devices more than 15 um from an n tap (LU.3) and n wells of neighbouring quadrants 0.9 um apart. Each was mended in the script, and both Magic and KLayout now find no error.
+
+**The core row is judged on the schematic.** signoff fails the item core_spacing with "aucro_buf has no layout yet", because the core bench loads the core with its buffers and they are not drawn. The item core_spacing/schematic, which simulates the extracted core with schematic buffers, passes (0.050 degree at worst, ss_n40C_1v62, on the present table). It stays so until the buffers are drawn.
+
+**Empty generator cells.** The PDK's capacitor and resistor generators drew nothing at first, and LVS found no capacitor and no resistor. Cause: the layout script had its own Tcl procedure named `snap`, which hid Magic's `snap` command that the generators call, so they failed without a message. Fix: the procedure was renamed.
+
+**Generator cells placed off their origin.** `move to` places the lower left corner of the selection, and the resistor's selection box starts at its contact heads, not at its outline, so the resistor first sat 0.46 and then 0.92 um away from where its terminals were wired, and its two ends stayed open in LVS. Fix: each generator cell is placed by the lower left corner of its own selection box, measured for each kind.
+
+**Node wiring of the present table.** With the starving devices and switches at the nodes, each node reaches five bands of large devices, and its strap and tracks through the band column give 84 fF of wiring per node with the two stages side by side, and 105 fF once their starving devices are interdigitated, most of it in the bands and 6 fF on the bus. With 84 fF the whole oscillator with the extracted core found 300 MHz at every corner, with 105 fF it reaches only 282 MHz at code 31 at ss_n40C_1v62 (osc). Not fixed: the coarse range must cover the drawn load, or the node wiring must shrink.
