@@ -34,15 +34,23 @@ def main():
                                            "ss_n40C_1v62, holding header.spice and cells.spice")
     parser.add_argument("--vdd", type=float, required=True, help="supply of that corner in V")
     parser.add_argument("--out", required=True, help="folder for the crossed run")
+    parser.add_argument("--spiceinit", help="folder of the .spiceinit that signoff wrote for that run "
+                                            "(default: the spice folder of its signoff output)")
     args = parser.parse_args()
 
-    source = Path(args.run_folder)
+    source = Path(args.run_folder).resolve()
+    # signoff starts ngspice in its compatibility mode from this file, and a
+    # run without it reads several percent fast
+    spiceinit = Path(args.spiceinit) if args.spiceinit else source.parents[2] / "spice"
+    if not (spiceinit / ".spiceinit").is_file():
+        raise SystemExit(f"passive_crossing: no .spiceinit in {spiceinit}")
     out = Path(args.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     header = out / "header.spice"
     header.write_text(swapped_header((source / "header.spice").read_text()))
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str((source / "cells.spice").resolve()),
-                       SIGNOFF_DIR=str(out), SIGNOFF_VDD=f"{args.vdd:g}")
+                       SIGNOFF_DIR=str(out), SIGNOFF_VDD=f"{args.vdd:g}",
+                       SPICE_USERINIT_DIR=str(spiceinit.resolve()))
     return subprocess.run([sys.executable, str(ROOT / "benches" / f"{args.bench}.py")], env=environment,
                           cwd=ROOT).returncode
 

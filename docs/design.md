@@ -1,6 +1,6 @@
 # AUCRO design notes
 
-AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a cascode mirror of the host's 10 uA. The stage has its switches at the rails and its starving devices at the node, so the starving devices set the current of both edges. The PMOS starving gates sit behind a low-pass in the core, and the DAC gate line behind one in the bias. Every figure names the run that made it. Bench figures come from the run CI @CI@ (`.ci/run` on a clean clone of commit @CI@) unless another run is named, and every figure is on the schematic with estimated wire loads, because the core is not drawn yet.
+AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a cascode mirror of the host's 10 uA. The stage has its switches at the rails and its starving devices at the node, so the starving devices set the current of both edges. The PMOS starving gates sit behind a low-pass in the core, and the DAC gate line behind one in the bias. Every figure names the run that made it. Bench figures come from the run CI bdbb1cf (`.ci/run` on a clean clone of commit bdbb1cf) unless another run is named, and every figure is on the schematic with estimated wire loads. The core is drawn (docs/layout.md), but the whole-IP benches do not simulate its extraction yet.
 
 ## The stage
 
@@ -23,9 +23,18 @@ The NMOS side is the stronger one at a crossing (1.3 to 1.6 times the PMOS curre
 
 The crossing bench (`make crossing`, in `make check`) finds the stacks that drive n1 from the netlist and prints, at the instants n1 crosses vdd/2, Vds minus Vdsat of each device and the node current against the starving current. With the starving device at the node the two currents are the same device's, so the ratio is exactly 1, and the charge moved between the input's crossing and the node's crossing is also the starving device's alone.
 
-@CROSSING@
+| Corner, code | Edge of n1 | Starving device, current | Its Vds - Vdsat | Switch Vds - Vdsat |
+|---|---|---|---|---|
+| tt_27C_1v80, 10 | rise | MPS0, 513 uA | +603 mV | MPI0 -582 mV |
+| tt_27C_1v80, 10 | fall | MNS0, 428 uA | +594 mV | MNI0 -318 mV |
+| ss_n40C_1v62, 18 | rise | MPS0, 449 uA | +542 mV | MPI0 -390 mV |
+| ss_n40C_1v62, 18 | fall | MNS0, 551 uA | +521 mV | MNI0 -222 mV |
+| ff_85C_1v98, 6 | rise | MPS0, 600 uA | +633 mV | MPI0 -625 mV |
+| ff_85C_1v98, 6 | fall | MNS0, 367 uA | +662 mV | MNI0 -445 mV |
 
-A small-swing mode near 650 MHz showed up in the first cut at ff_85C_1v98 when both starving devices were saturated at the balanced point. In 70 ns runs at ff_85C_1v98 at codes 0, 15 and 31 (a study deck outside the repository on the present stage) every node went below 0.00 V and above 1.99 V in every cycle from 5 ns on, at 223, 375 and 489 MHz, so the ring runs one mode there.
+The starving devices are saturated with 0.5 to 0.66 V to spare at every crossing, and the switches are in triode, as switches should be. The latch starving devices (MPLC1, MNLC1, MNLF1) keep +353 to +788 mV at the same instants (crossing (CI bdbb1cf)). The first cut, on the same bench, had its loop PMOS starving device 121 mV into triode on the rising edge at tt_27C_1v80, and its node device moved 2.46 times the starving charge on that edge and 1.78 times on the falling one (crossing, `signoff sim` on commit 6934731).
+
+A small-swing mode near 650 MHz showed up in the first cut at ff_85C_1v98 when both starving devices were saturated at the balanced point. In 70 ns runs at ff_85C_1v98 at codes 0, 15 and 31 (a study deck outside the repository, on the present stage with a stand-in buffer load) every node went below 0.00 V and above 1.99 V in every cycle from 5 ns on, at 223, 375 and 489 MHz, so the ring runs one mode there.
 
 ## Relaxation model and the core
 
@@ -62,15 +71,38 @@ The core's share of the spacing budget is 0.35 degrees (0.45 in all, 0.28 for th
 
 ### Threshold steps and the predicted sigma
 
-`make sensitivity` (outside CI) steps the threshold of one device at a time by 10 mV, every device of stage 0 of the core (loop stage 0, latch inverter 0 and the park devices of n0) and every device of the buffer behind ph0, which gets its own copy of the buffer cell. The step is a DC source in series with the gate, so the capacitance does not change. It prints the eight spacing changes and their root sum of squares for each device. By rotational symmetry every stage and every buffer answers the same way, so with independent errors the sigma of one spacing is that root sum of squares times sigma_VT / 10 mV. `tools/sensitivity_table.py` makes the table below from the run and the netlist, with sigma_VT from the kit's coefficients (3.36 mV um for nfet_01v8 times the geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), 5.86 mV um for pfet_01v8). The run is `make sensitivity` on commit @SENS_COMMIT@ at tt_27C_1v80, coarse @SENS_CODE@. Devices below 0.01 degree are left out of the table but not of the sums.
+`make sensitivity` (outside CI) steps the threshold of one device at a time by 10 mV, every device of stage 0 of the core (loop stage 0, latch inverter 0 and the park devices of n0) and every device of the buffer behind ph0, which gets its own copy of the buffer cell. The step is a DC source in series with the gate, so the capacitance does not change. It prints the eight spacing changes and their root sum of squares for each device. By rotational symmetry every stage and every buffer answers the same way, so with independent errors the sigma of one spacing is that root sum of squares times sigma_VT / 10 mV. `tools/sensitivity_table.py` makes the table below from the run and the netlist, with sigma_VT from the kit's coefficients (3.36 mV um for nfet_01v8 times the geometry factor (0.064/L + 0.992)(0.245/W + 0.965)(0.056/(WL) + 0.999), 5.86 mV um for pfet_01v8). The run is `make sensitivity` on commit 12d7561 at tt_27C_1v80, coarse 10. Devices below 0.01 degree are left out of the table but not of the sums.
 
-@SENS_TABLE@
+| Device | W/L | Threshold sigma | Spacing change per 10 mV (rss) | Spacing sigma |
+|---|---|---|---|---|
+| core MPI0 | 28/0.15 | 2.86 mV | 0.1992 deg | 0.057 deg |
+| core MPS0 | 64/0.15 | 1.89 mV | 0.6576 deg | 0.124 deg |
+| core MNS0 | 14/0.5 | 1.41 mV | 1.2892 deg | 0.181 deg |
+| core MNI0 | 12/0.15 | 3.61 mV | 0.2036 deg | 0.073 deg |
+| core MPL0 | 2.25/0.15 | 10.09 mV | 0.0263 deg | 0.026 deg |
+| core MPLC0 | 15.4/0.15 | 3.86 mV | 0.0993 deg | 0.038 deg |
+| core MNLC0 | 2.8/0.5 | 3.48 mV | 0.0465 deg | 0.016 deg |
+| core MNL0 | 1.5/0.3 | 7.65 mV | 0.0125 deg | 0.010 deg |
+| buffer MP1A | 9/0.15 | 5.04 mV | 0.0342 deg | 0.017 deg |
+| buffer MN1A | 2.7/0.3 | 5.07 mV | 0.1883 deg | 0.096 deg |
+| buffer MP1B | 9/0.15 | 5.04 mV | 0.2458 deg | 0.124 deg |
+| buffer MN1B | 2.7/0.3 | 5.07 mV | 0.0586 deg | 0.030 deg |
+| buffer MP2C | 2/0.15 | 10.70 mV | 0.0466 deg | 0.050 deg |
+| buffer MN2D | 1.4/0.4 | 6.48 mV | 0.1214 deg | 0.079 deg |
+| buffer MNYC | 0.8/0.3 | 12.95 mV | 0.0144 deg | 0.019 deg |
+| buffer MPYD | 1.6/0.15 | 11.96 mV | 0.0452 deg | 0.054 deg |
+| buffer MNYD | 0.8/0.3 | 12.95 mV | 0.0090 deg | 0.012 deg |
+| buffer MP3 | 3.6/0.15 | 7.97 mV | 0.1213 deg | 0.097 deg |
 
-The first cut gave 0.82 degrees for the core and 1.18 degrees for the buffers on the same bench (commit 3589cd8), with the loop inverter PMOS (0.60) and the buffer input NMOS (0.93) leading.
+The sums are 0.244 degrees for the core (budget 0.35), 0.217 degrees for the buffers (budget 0.28) and 0.327 degrees in all (budget 0.45). The loop starving devices lead, as they should now that they set the current, and the buffer's input PMOS and NMOS and its driver PMOS follow.
+
+The first cut gave 0.82 degrees for the core and 1.18 degrees for the buffers on the same bench (`make sensitivity` as of commit daae0ed, on the first-cut core), with the loop inverter PMOS (0.60) and the buffer input NMOS (0.93) leading.
 
 ### Mismatch runs
 
-@MISMATCH@
+The osc bench over the 30 fixed-seed samples of the spacing row gives a largest spacing error of 1.039 degrees (sample 27) and a sigma of 0.318 degrees over the 240 spacings (osc (CI bdbb1cf)). `make mismatch200` on commit 53fdbb9, whose core and buffers are those of the present tables, gives 1.204 degrees at worst (sample 103), 2 of 200 samples above 1 degree, and a sigma of 0.309 degrees over the 1,600 spacings. The plan budgets 0.45 degrees in all, and the first cut had 5.02 degrees at worst with 29 of 30 samples above 2 degrees (CI 4af7599). The stretch row of 1 degree is met in 28 of the 30 samples of the row and in 198 of the 200.
+
+The prediction of 0.327 degrees from the threshold steps agrees with the 0.318 degrees of the 30 samples and the 0.309 degrees of the 200 samples within 6%, so the kit's threshold mismatch accounts for nearly all of the spacing spread, and the current-factor mismatch that the steps leave out adds little.
 
 ## Frequency plan
 
@@ -80,15 +112,35 @@ The specification holds coarse code 0 at or below 250 MHz and code 31 at or abov
 
 ### DAC currents
 
-Both DACs are PMOS cascode current sources on vbp and vbpc that source into the core's NMOS diode references (MNDC for icoarse, MNDF for ifine). The coarse unit is a 4.4/1 copy of the 4/1 bias mirror device, 5.5 uA, and the base is 12 units (66 uA), so code 31 gives about 237 uA. The unit was raised from 5 uA because the buffer load left code 31 at 351.8 MHz at ss_n40C_1v62, 0.5% above the row. The fine DAC has a base of one unit and bit k has 2^k units of 6.9/2 (about 4 uA), each steered to the output while its bit is 0 and to a dump while it is 1. In the present core more latch NMOS current lowers the frequency, so the steering makes the frequency rise with the fine code, with about 68 uA at fine 0 and 5 uA at fine 15.
+Both DACs are PMOS cascode current sources on vbp and vbpc that source into the core's NMOS diode references (MNDC for icoarse, MNDF for ifine). The coarse unit is a 4.4/1 copy of the 4/1 bias mirror device, 5.5 uA, and the base is 12 units (66 uA), so code 31 gives about 237 uA. The unit was raised from 5 uA because the buffer load left code 31 at 351.8 MHz at ss_n40C_1v62, 0.5% above the row (tuning, on a working copy before commit 53fdbb9). The fine DAC has a base of one unit and bit k has 2^k units of 6.9/2 (about 4 uA), each steered to the output while its bit is 0 and to a dump while it is 1. In the present core more latch NMOS current lowers the frequency, so the steering makes the frequency rise with the fine code, with about 68 uA at fine 0 and 5 uA at fine 15.
 
 ### Results
 
-@FREQ@
+| Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| code nearest 300 MHz, frequency (osc) | 10, 297.67 MHz | 18, 298.30 MHz | 6, 294.77 MHz |
+| coarse 0 and 31 at fine 8 (tuning) | 191.2, 448.6 MHz | 153.9, 365.0 MHz | 216.7, 516.2 MHz |
+| coarse step near 300 MHz (fine) | 3.04% | 2.02% | 3.98% |
+| smallest and largest fine step (fine) | 0.087%, 0.201% | 0.083%, 0.259% | 0.070%, 0.192% |
+| fine span over one coarse step (fine) | 0.57 | 0.92 | 0.39 |
+| supply current (osc) | 1.877 mA | 1.779 mA | 2.343 mA |
+
+All figures are from CI bdbb1cf. Code 0 meets the 237 MHz aim at every corner and crossing, and code 31 misses the 368 MHz aim at ss_n40C_1v62 by 0.8% while it meets the 350 MHz row. The coarse step is larger than the plan's 2.6% at tt and reaches 4.0% at ff, where the code nearest 300 MHz sits 1.7% low, so fifteen fine steps cover only part of a coarse step at tt and ff. Both stand on the pending list. The supply current at tt is 1.88 mA against the 2.6 mA budget.
 
 ### The crossings
 
-@CROSS@
+The DAC currents follow the fixed 10 uA reference, not the supply, while the charge a node needs per cycle follows its swing. Fast, hot devices at 1.62 V therefore run code 0 fastest, and slow, cold devices at 1.98 V run code 31 slowest. The project's two rows hold the tuning bench there: code 0 gives 210.6 MHz at ff_85C_1v98 with 1.62 V and code 31 gives 421.4 MHz at ss_n40C_1v62 with 1.98 V (tuning (CI bdbb1cf)). With the present stage the supply matters less than the process, since the stage current is set by saturated starving devices.
+
+Before the corners count as closed, the shortest benches of the blocks were run once outside CI at the crossings: osc (core, DACs and buffers, for frequency and duty) and startup (bias and timers) at ss_n40C_1v62 with 1.98 V and at ff_85C_1v98 with 1.62 V (`signoff sim` with `--at vdd`), and with the passives of the other extreme, high resistance and capacitance at ff_85C_1v98 and low at ss_n40C_1v62 (`tools/passive_crossing.py`), all on commit 12d7561, whose circuits and benches are those of bdbb1cf.
+
+| Case | osc code, frequency | Duty error | Startup settle | Frequency error from 50 ns |
+|---|---|---|---|---|
+| ss_n40C_1v62 at 1.98 V | 13, 296.72 MHz | 0.39% | 28.0 ns | 0.73% |
+| ff_85C_1v98 at 1.62 V | 8, 302.78 MHz | 0.37% | 20.2 ns | 1.33% |
+| ff_85C_1v98 with high resistance and capacitance | 6, 294.75 MHz | 0.06% | 24.7 ns | 0.44% |
+| ss_n40C_1v62 with low resistance and capacitance | 18, 298.33 MHz | 0.72% | 26.2 ns | 1.01% |
+
+Every case runs in order with its duty well inside 3% and settles within 50 ns. The frequency error after enable misses its 1% at the fast low-supply crossing and, by a hair, at slow devices with fast passives, where the bias filter's time constant is short against the hold timer's. Both stand on the pending list, and the row stays at the locked corners.
 
 ## Phase noise
 
@@ -96,7 +148,13 @@ The estimate keeps its method. The ring term is the noise current of one starved
 
 The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_high_po_0p35 of 110 um (2.2 MOhm at tt) into a 30 x 30 um MIM capacitor (1.8 pF) and the PMOS gates, a corner near 31 kHz. Its bypass is closed while run is low and for 35 to 99 ns after run rises, so the line finishes charging and takes the kick of the starting ring first. The NMOS line is not filtered, because at ss_n40C_1v62 and 1.62 V neither a kit NMOS nor a kit PMOS pass device conducts at its level (0.9 to 1.2 V), so no bypass could charge it. Instead the DAC gate line keeps its low-pass in the bias, about 400 kOhm into 1.9 pF and the DAC gates, which filters the reference and the mirror before they reach the coarse diode. The coarse diode itself is long (7.3/1.5) for low flicker. Without the bias filter the reference diode alone gave 70% of the shared noise and the shared term was -92.8 dBc/Hz at tt_27C_1v80 (pnoise, `signoff sim` on commit 53fdbb9).
 
-@PNOISE@
+| Corner | l1m_dbc | Ring term | Shared term | Pushing gain | n1 against n0 (rms) |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | -96.3 | -98.0 | -101.2 | 0.66 | 1.04 |
+| ss_n40C_1v62 | -102.5 | -114.8 | -102.8 | 0.60 | 1.20 |
+| ff_85C_1v98 | -97.4 | -100.8 | -100.0 | 0.70 | 1.00 |
+
+All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate (pnoise (CI bdbb1cf)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner, and the stretch row (-100) at ss alone. The stage noise at tt and ss is 80 to 89% the flicker noise of the loop switch MNI0 (12/0.15), which still sets the trip of the stage although it no longer sets its current, and at ff 76% that of the starving device MNS0. The shared noise is 37 to 40% the flicker of the coarse diode MNDC on the unfiltered NMOS line and about 31% the four bias filter resistors. The next steps are a longer loop switch and a larger coarse diode, both of which cost node load and range. The n1 injections agree with n0 within 20%, which supports the use of rotational symmetry on the schematic.
 
 ## Bias
 
@@ -104,7 +162,15 @@ The host's 10 uA enters MNR (8/2 diode). MNA copies 40 uA into the PMOS mirror b
 
 The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 290 fF) keeps the filter bypassed for about 50 ns after en, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
 
-@STARTUP@
+| Figure (startup (CI bdbb1cf)) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+|---|---|---|---|
+| settle time, worst of the cleared and skewed starts | 23.8 ns | 30.8 ns | 20.4 ns |
+| settle time of the supply ramp with en high | 40.9 ns | 63.7 ns | 30.5 ns |
+| run after en | 16.6 ns | 21.1 ns | 14.4 ns |
+| gate lines within 1% | 30.7 ns | 35.2 ns | 28.3 ns |
+| largest frequency error of a period from 50 ns after en | 0.78% | 0.99% | 0.80% |
+
+The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at ss with little room. Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 31 ns) but the plan does not, so run_before_lines stays on the pending list.
 
 ## Trim DACs
 
@@ -164,14 +230,36 @@ The averaging works best when the two ramps cross at or above mid-rail, as on th
 
 ### In the ring
 
-@INRING@
+With the present core each ring node carries about 120 fF, of which the two buffer inputs are 34 fF. The osc bench gives a duty error of 0.39%, 0.72% and 0.06% at tt, ss and ff (osc (CI bdbb1cf)). Over the 30 mismatch samples of the row the spacing sigma is 0.318 degrees in all, with the buffers predicted at about 0.27 of it (see Matching).
 
 ## Headroom
 
 `make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31, at fine 0 and at fine 15, with every ring node held at mid-supply, where a starving device has the least room during a swing. It prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA.
 
-@HEADROOM@
+The run recorded here is `make headroom` on commit 2dcbd44. Where fine 0 and fine 15 differ, both are given.
+
+| Device | Role | Vds - Vdsat |
+|---|---|---|
+| MPB, MPU0 to MPU4 (aucro_dac5) | coarse base and units | 54.8 mV |
+| MPBC, MPC0 to MPC4 (aucro_dac5) | coarse cascodes | 60.1 mV |
+| MPB (aucro_dac4) | fine base, fine 0 and 15 | 57.6 mV, 62.8 mV |
+| MPU0 to MPU3, MPO0 to MPO3 (aucro_dac4) | fine units and output cascodes at fine 0 | 126.3 mV, 159.0 mV |
+| MPA, MPAC | bias mirror branch | 66.8 mV, 970.7 mV |
+| MNR, MNA, MNK | reference and its copies | 630.7 mV, 233.4 mV, 103.4 mV |
+| MNDC, MNDF, MPDC | core diodes | 777.6 mV, 636.3 mV, 925.8 mV |
+| MNMC | core coarse mirror into the PMOS diode | 40.7 mV |
+| MNS0 to MNS7, MPS0 to MPS7 | loop starving devices | 385.1 mV, 349.2 mV |
+| MNLC0 to MNLC7 | latch NMOS starving devices | 384.6 mV |
+
+Every device keeps 50 mV but MNMC, which keeps 40.7 mV. It kept 62 mV before the coarse unit was raised from 5 to 5.5 uA to lift code 31 at ss_n40C_1v62, because the larger current takes the PMOS diode, which is MNMC's drain, further from vdd. Widening the PMOS diode would cut the PMOS loop current by the same factor, so MNMC stays on the pending list. The starving devices keep 0.35 to 0.39 V with every node at mid-supply, where the first cut had them 0.19 to 0.27 V into triode.
 
 ## Runs outside CI
 
-@OUTSIDE@
+| Run | Where | Result |
+|---|---|---|
+| `make sensitivity` | commit 12d7561, tt_27C_1v80 | 0.327 degrees predicted (Matching) |
+| `make mismatch200` | commit 53fdbb9, same core and buffers | 1.204 degrees worst, 0.309 degrees sigma (Matching) |
+| osc and startup at the supply and passive crossings | commit 12d7561 | The crossings (Frequency plan) |
+| `signoff run signoff/aucro_core.toml` | commit 12d7561 | DRC and LVS clean, core_spacing at most 0.045 degrees on the extraction (docs/layout.md) |
+| `make modulation` | not run | |
+| .ci/run on two cores | not run | |

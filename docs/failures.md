@@ -18,9 +18,9 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 
 **Stage current limited by the inverter at the slow corner.** At ss_n40C_1v62 with coarse 31 the ring's operating point (every node at its switching point, 0.75 V) puts the loop NMOS starving devices 187 mV into triode (headroom bench), so the small inverter devices and not the starving devices set the current there. The resized core still reaches 372 MHz at code 31 at that corner (tuning), so range_high is met, but the margin comes from the wider DAC span and not from the stage.
 
-**Spacing over mismatch.** The largest spacing error over the 30 mismatch samples was 6.6 degrees on the first sizing (osc, tt_27C_1v80, 30 samples), against 2 degrees. Cause: the minimum-length inverter devices (1 and 2 um wide, 0.15 um long) dominate the stage mismatch, at about 14 mV of threshold sigma for the NMOS, while the starving devices alone would give 0.26 to 0.29 degrees (design notes, Matching). Not fixed yet: the row stays pending. Longer inverter devices raise the node capacitance and slowed the ring below range in the core study, so the fix needs the node load and the stage current to be sized again together.
+**Spacing over mismatch.** The largest spacing error over the 30 mismatch samples was 6.6 degrees on the first sizing and 5.02 degrees on the first cut (osc (CI 4af7599)), against 2 degrees. Cause: the minimum-length inverter devices (1 and 2 um wide, 0.15 um long) set the stage current at a crossing, and the minimum buffer devices added more than half of the spread. Fixed by the reordered stage (next entries) and the buffer resize (Buffers): 1.039 degrees at worst and a sigma of 0.318 degrees (osc (CI bdbb1cf)).
 
-**Phase noise.** The impulse-sensitivity estimate gives -80.4 dBc/Hz at tt on the first sizing (pnoise, tt_27C_1v80), against -95 dBc/Hz. Cause: the ring term (-80.6) is set by the flicker noise of the minimum-length loop inverter NMOS, which is 82% of the stage noise current. Not fixed yet: the row stays pending, and the same larger inverter devices that matching needs are the lever.
+**Phase noise.** The impulse-sensitivity estimate gave -80.4 dBc/Hz at tt on the first sizing and -84.1 dBc/Hz on the first cut (pnoise (CI 4af7599)), against -95 dBc/Hz. Cause: the ring term was set by the flicker noise of the minimum-length loop inverter NMOS, 82% of the stage noise current. Fixed by the reordered stage with larger switches and by the gate-line filters: -96.3 dBc/Hz at the worst corner (pnoise (CI bdbb1cf)), where the switch MNI0 still gives most of the stage noise.
 
 **Node load of the enlarged buffer inputs.** With buffer input devices of 1/1 (NMOS) and 2/0.6 (PMOS), sized for matching, the first core reached only 181.2 MHz at coarse 31 (osc, tt_27C_1v80), because two such inputs roughly triple the load of a ring node. Fix: the stage was rebuilt and resized around a node of about 120 fF (next entries).
 
@@ -84,6 +84,12 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Slow start on a fast supply ramp.** With the filter and cascode gate capacitors tied to vdd, a 20 ns supply ramp carried the gates up with the supply and only the 10 uA sinks could pull them back, so the DAC currents were still near zero 80 ns after the ramp (startup, supply ramp, tt_27C_1v80). Fix: both capacitors go to vss, so the gates start low and the diodes turn on hard. The supply-ramp start now settles 38 ns after the ramp begins.
 
+**Bias filter removed, shared noise up.** With the DAC gate line filter taken out of the bias (so that enable could not kick a filtered line), the reference diode MNR gave 70% of the shared noise and the shared term was -92.8 dBc/Hz at tt_27C_1v80, -91.6 dBc/Hz in all, missing the row (pnoise, `signoff sim` on commit 53fdbb9). Cause: the core filters only the PMOS line, so the NMOS line carries the reference noise straight through the DAC. Fix: the bias filter is back, and the kick is handled by holding its bypass (next entries). The shared term is then -101.2 dBc/Hz at tt (pnoise (CI bdbb1cf)).
+
+**DAC gate line carried up by a supply ramp.** Without the bias filter capacitor the DAC unit gates coupled vbp to vdd, so during a 20 ns supply ramp vbp rose to 1.56 V, the timer current stopped and run did not rise within 130 ns (startup, supply ramp, tt_27C_1v80, a working copy between commits 6934731 and 53fdbb9). Fix: a capacitor from the line to vss (now the filter capacitor again) and four times the mirror branch current.
+
+**Frequency error after enable.** With the mirror branch at 10 uA and no bias filter the ring ran 1.3 to 1.8% away from its steady frequency at 50 ns, because the DAC gate line, kicked 26 mV low at enable, recovered with a time constant near 20 ns (startup, working copies at tt, ss and ff). With the filter back and its bypass held by the second timer, a 1/0.15 bypass left the filtered line 4.8 mV below the diode when it opened, and the ring then ran 3.1% fast at ff_85C_1v98 for the rest of the run (startup). Fix: a 40 uA mirror branch, a 20 uA cascode gate branch, and a bypass of 6/0.15 and 12/0.15 with half-size dummies, which gives 0.78 to 0.99% (startup (CI bdbb1cf)).
+
 ## Benches
 
 **Simulation too slow.** With a 2 ps step a 16 ns run took 32 CPU seconds, twice the 1 s per ns of the plan, because the step bounds ngspice's largest time step. Fix: a 10 ps step, which moved frequency by 0.006 MHz and every spacing by less than 0.005 degrees at code 10 (osc, tt_27C_1v80), and runs 2.9 times faster.
@@ -119,3 +125,11 @@ The runs named here are `signoff sim` runs with the extracted core: osc on the w
 **Generator cells placed off their origin.** `move to` places the lower left corner of the selection, and the resistor's selection box starts at its contact heads, not at its outline, so the resistor first sat 0.46 and then 0.92 um away from where its terminals were wired, and its two ends stayed open in LVS. Fix: each generator cell is placed by the lower left corner of its own selection box, measured for each kind.
 
 **Node wiring of the present table.** With the starving devices and switches at the nodes, each node reaches five bands of large devices, and its strap and tracks through the band column give 84 fF of wiring per node with the two stages side by side, and 105 fF once their starving devices are interdigitated, most of it in the bands and 6 fF on the bus. With 84 fF the whole oscillator with the extracted core found 300 MHz at every corner, with 105 fF it reaches only 282 MHz at code 31 at ss_n40C_1v62 (osc). Not fixed: the coarse range must cover the drawn load, or the node wiring must shrink.
+
+**Switching point not found closely enough.** With the larger stage, the pnoise bench's switching point from a 10 mV sweep left 12 nA in n1, over its 10 nA check (pnoise, tt_27C_1v80, commit 53fdbb9 before the fix). Fix: a second sweep of 0.1 mV steps round the first result, which leaves 0.4 nA.
+
+**Pushing runs too short.** The two 14 ns pushing runs of pnoise held only one whole period after 4 ns at ss and ff with the present core, whose first edge comes near 4 ns. Fix: 20 ns runs.
+
+**Headroom operating point in the static pattern.** A .nodeset at mid-supply did not keep the headroom bench's operating point at the metastable point, and it landed in the static latched pattern (every even node at 26 mV), so the starving devices read as deep in triode (headroom, CI bdbb1cf). Fix: the ring nodes are held at mid-supply by sources.
+
+**Planted fault too close to its limit.** The coarse diode drawn as two copies, the planted fault of the first cut moved to the new table, still let the ring reach 293.1 MHz at code 31 at tt_27C_1v80, 0.3% under the function row, so its catch rested on a hair (osc on a patched copy of commit 53fdbb9). The PMOS diode drawn at the loop PMOS width moves frequency less (296.8 MHz at code 30) but the duty error to 3.8%, so the fault is now that slip, aimed at the duty row.
