@@ -79,13 +79,13 @@ The spread is 0.05% of the mean against the 0.5% that the design asks for. `pyth
 
 ## Results
 
-`signoff run signoff/aucro_core.toml` ends SIGNOFF OPEN. DRC (KLayout and Magic) finds no error, LVS matches and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff holds the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers:
+`signoff run signoff/aucro_core.toml` on commit 12d7561 ends SIGNOFF OPEN, and the core.spacing_err_deg column below is from that run. DRC (KLayout and Magic) finds no error, LVS matches and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff holds the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers:
 
 | Corner | Coarse code | icoarse (uA) | ifine (uA) | f (MHz) | core.spacing_err_deg |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 20 | 180.90 | 16.384 | 301.9 | 0.022 |
-| ss_n40C_1v62 | 31 | 227.25 | 15.953 | 282.0 | 0.050 |
-| ff_85C_1v98 | 13 | 148.81 | 16.676 | 301.8 | 0.042 |
+| tt_27C_1v80 | 20 | 180.90 | 16.384 | 301.9 | 0.020 |
+| ss_n40C_1v62 | 31 | 227.25 | 15.953 | 282.0 | 0.045 |
+| ff_85C_1v98 | 13 | 148.81 | 16.676 | 301.8 | 0.034 |
 
 The codes are those of the osc bench on the whole oscillator with the extracted core, and the currents are the mean DAC output currents of that circuit at those codes (10 to 20 ns, fine code 8). With the core given its layout in signoff/aucro.toml and the estimated ring-node loads taken out of spice/aucro.spice, osc on the whole oscillator gives:
 
@@ -95,4 +95,4 @@ The codes are those of the osc bench on the whole oscillator with the extracted 
 | ss_n40C_1v62 | 31 | 282.06 | 0.060 | 0.753 | 2.051 |
 | ff_85C_1v98 | 13 | 302.34 | 0.050 | 0.184 | 2.477 |
 
-The tuning bench on the same configuration gives 169.2 MHz at coarse code 0 and 355.7 MHz at code 31 at tt_27C_1v80 (fine code 8); the other corners were not run. These runs used the bias and DACs of this tree with the present core table. At ss_n40C_1v62 the ring reaches only 282 MHz at coarse code 31, below the 294 MHz of the function row. With the two stages of a quadrant side by side instead of interdigitated, the nodes carried 84 fF and the same run found 298.7 MHz at code 27, so the interdigitation costs about 21 fF per node and 6% of frequency at that corner.
+The tuning bench on the same configuration gives 169.2 MHz at coarse code 0 and 355.7 MHz at code 31 at tt_27C_1v80 (fine code 8); the other corners were not run. These runs were made in a working copy with the present core table but the bias, trim DACs and buffers of the first cut, so they show the effect of the wiring and not the figures of the present IP. At ss_n40C_1v62 the ring reaches only 282 MHz at coarse code 31, below the 294 MHz of the function row. With the two stages of a quadrant side by side instead of interdigitated, the nodes carried 84 fF and the same run found 298.7 MHz at code 27, so the interdigitation costs about 21 fF per node and 6% of frequency at that corner.
