@@ -31,9 +31,12 @@ or run that covers it.
        corner, with the five largest contributors of both spectra. With both
        filters the terms are -98.0 (ring) and -101.2 (shared) dBc/Hz at
        tt_27C_1v80 and l1m_dbc is -96.3, -102.5 and -97.4 dBc/Hz at tt, ss and
-       ff (CI bdbb1cf), so the row is met. The plan's -103 dBc/Hz for each term
-       is missed (pending). The iref modulation transient outside CI has not
-       been run.
+       ff (CI bdbb1cf), so the row reads as met. The 0.1% iref modulation at 1
+       MHz (``make modulation`` on commit ddfb9b5) gave 57.3 ppm against 33.0
+       ppm from the bench's model of the shared path, because the bench weights
+       the two gate lines equally, so the shared term reads about 4.8 dB low
+       and l1m_dbc at tt would be about -94.1 dBc/Hz (pending). The plan's -103
+       dBc/Hz for each term is missed (pending).
    * - R2
      - The static pattern (even nodes low, odd nodes high) is stable whenever
        normal running is, so any start that skips the park can lock there. A
@@ -180,7 +183,8 @@ or run that covers it.
        coarse diode gives 37 to 40% of the shared noise, the bias filter
        resistors about 31%, and the loop switch MNI0 80 to 89% of the stage
        noise at tt and ss). The 0.1% iref modulation at 1 MHz (``make
-       modulation``) has not been run.
+       modulation``) gave 57.3 ppm against 33.0 ppm predicted, so the bench's
+       weighting of the lines must change (pending).
    * - R14
      - When en rose, the DAC switch-on pulled the filtered DAC gate line low,
        and through the filter alone it came back over microseconds, so the ring

@@ -49,6 +49,8 @@ The figures below come from the schematic (every block as transistors with estim
 
 The phase-noise figure is an impulse-sensitivity estimate from charge injection and .noise at the switching point, not a periodic-noise analysis. In that run it gave -96.3, -102.5 and -97.4 dBc/Hz at tt, ss and ff (ring terms -98.0, -114.8 and -100.8, shared terms -101.2, -102.8 and -100.0). The spacing sigma over the 240 spacings of the 30 samples is 0.318 degrees.
 
+A check of the estimate outside CI (`make modulation` on commit ddfb9b5, 0.1% of iref at 1 MHz) found the shared path 1.74 times stronger than the bench models it, because the bench weights the two starving gate lines equally. With the measured weight the estimate at tt_27C_1v80 would be about -94.1 dBc/Hz, just over the -95 dBc/Hz row, so the phase-noise figure of the table must be read with that correction until the bench weights each line by its own pushing gain (signoff/pending, shared_term_weighting).
+
 The drawn core, 245 um square, passes DRC (KLayout and Magic) and LVS (netgen), its eight extracted node capacitances agree within 0.046%, and its core_spacing row gives at most 0.045 degrees on the extracted core with schematic buffers (`signoff run signoff/aucro_core.toml` on commit 12d7561). Its node wiring of about 105 fF is far above the 5 fF that the schematic assumes, and a trial of the whole oscillator on the extraction reached only 282 MHz at code 31 at ss_n40C_1v62, so the extraction waits for a leaner drawing before the whole-IP rows use it (docs/layout.md).
 
 Rows that are not met stand in `signoff/pending` with their figure and reason, and CI prints that list.

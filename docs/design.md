@@ -156,6 +156,8 @@ The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_hi
 
 All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate (pnoise (CI bdbb1cf)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner, and the stretch row (-100) at ss alone. The stage noise at tt and ss is 80 to 89% the flicker noise of the loop switch MNI0 (12/0.15), which still sets the trip of the stage although it no longer sets its current, and at ff 76% that of the starving device MNS0. The shared noise is 37 to 40% the flicker of the coarse diode MNDC on the unfiltered NMOS line and about 31% the four bias filter resistors. The next steps are a longer loop switch and a larger coarse diode, both of which cost node load and range. The n1 injections agree with n0 within 20%, which supports the use of rotational symmetry on the schematic.
 
+The check of the shared path that the design review asks for (R1) was run once outside CI. `make modulation` (commit ddfb9b5, tt_27C_1v80, coarse 10) modulates iref by 0.1% at 1 MHz for 4 us and fits the frequency of every period from 1 us on. It gives 57.3 ppm of frequency modulation, where the bench's model of the shared path (pushing gain 0.658 times the response of the mixed gate lines at 1 MHz, 0.050) predicts 33.0 ppm, so the real path is 1.74 times (4.8 dB) stronger. The bench mixes the NMOS and PMOS lines with equal weights, while at 1 MHz the PMOS line is filtered twice and the unfiltered NMOS line carries most of the pushing. With the measured weight the shared term at tt_27C_1v80 would be about -96.4 dBc/Hz and l1m_dbc about -94.1 dBc/Hz, just over the row. The bench must take a pushing gain for each line and weight each line's noise by it before the noise row can be trusted, and this is on the pending list.
+
 ## Bias
 
 The host's 10 uA enters MNR (8/2 diode). MNA copies 40 uA into the PMOS mirror branch, eight 4/1 units under eight 8/0.35 cascodes, and MNK 20 uA into the cascode gate diode MPK (2 x 2.4/1). The larger branch currents give the DAC gate lines four and two times the gm of the first cut, so they recover quickly from the kick of enable. The DAC gate line vbpraw is low-passed into vbp by four res_high_po_0p35 segments (about 400 kOhm) and CF (1.9 pF to vss). Both gate capacitors go to vss, so that a supply ramp leaves the gates low and the diodes start hard.
@@ -261,5 +263,5 @@ Every device keeps 50 mV but MNMC, which keeps 40.7 mV. It kept 62 mV before the
 | `make mismatch200` | commit 53fdbb9, same core and buffers | 1.204 degrees worst, 0.309 degrees sigma (Matching) |
 | osc and startup at the supply and passive crossings | commit 12d7561 | The crossings (Frequency plan) |
 | `signoff run signoff/aucro_core.toml` | commit 12d7561 | DRC and LVS clean, core_spacing at most 0.045 degrees on the extraction (docs/layout.md) |
-| `make modulation` | not run | |
+| `make modulation` | commit ddfb9b5, tt_27C_1v80 | 57.3 ppm against 33.0 ppm predicted (Phase noise) |
 | .ci/run on two cores | not run | |

@@ -133,3 +133,5 @@ The runs named here are `signoff sim` runs with the extracted core: osc on the w
 **Headroom operating point in the static pattern.** A .nodeset at mid-supply did not keep the headroom bench's operating point at the metastable point, and it landed in the static latched pattern (every even node at 26 mV), so the starving devices read as deep in triode (headroom, CI bdbb1cf). Fix: the ring nodes are held at mid-supply by sources.
 
 **Planted fault too close to its limit.** The coarse diode drawn as two copies, the planted fault of the first cut moved to the new table, still let the ring reach 293.1 MHz at code 31 at tt_27C_1v80, 0.3% under the function row, so its catch rested on a hair (osc on a patched copy of commit 53fdbb9). The PMOS diode drawn at the loop PMOS width moves frequency less (296.8 MHz at code 30) but the duty error to 3.8%, so the fault is now that slip, aimed at the duty row.
+
+**Shared noise path weighted wrongly.** The pnoise bench turns the noise of the two starving gate lines into a fractional current with equal weights and multiplies it by one pushing gain. Modulating iref by 0.1% at 1 MHz gave 57.3 ppm of frequency modulation against the 33.0 ppm that this model predicts (`make modulation` on commit ddfb9b5, tt_27C_1v80), so the shared term reads about 4.8 dB low. Cause: at 1 MHz the PMOS line is filtered in the core and in the bias while the NMOS line is filtered in the bias alone, and the NMOS side carries most of the pushing, so the equal weights take half of the wrong line. Not fixed yet: the bench must measure a pushing gain for each line and weight each line's noise by it.
