@@ -6,15 +6,17 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from aucro.bench import compose, cpu_seconds, main, phases, run, simulate, trim_values  # noqa: E402
+from aucro.bench import compose, cpu_seconds, main, run, simulate, trim_values  # noqa: E402
 from aucro.edges import rising_edges  # noqa: E402
-from aucro.noise import modulation_depth, pushing_gain  # noqa: E402
+from aucro.noise import modulation_depth  # noqa: E402
 from aucro.printed import parse_values  # noqa: E402
+from aucro.pushing import LINES, line_gains, mix_weights  # noqa: E402
 from aucro.trim import FINE_MID, search_coarse  # noqa: E402
 from aucro.wrdata import read_wrdata  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 OSC = BENCHES / "osc.sp"
+RING = BENCHES / "pnoise_ring.sp"
 NOISE = BENCHES / "pnoise_noise.sp"
 DECK = BENCHES / "modulation.sp"
 
@@ -33,19 +35,14 @@ PUSH_START_NS = 4
 PUSH_CYCLES = 2
 
 
-def pushed_frequency(environment, trim, scale, name):
-    output = simulate(OSC, environment, name, {**trim, "tstop": f"{PUSH_NS}n", "iref": f"{IREF * scale:.6g}"})
-    return phases(output, environment.vdd, PUSH_START_NS * 1e-9, min_cycles=PUSH_CYCLES).f_mhz
-
-
 def modulation(environment):
     code, _ = search_coarse(OSC, environment)
     trim = trim_values(code, FINE_MID)
 
-    # pushing gain at DC and the gate-line response at 1 MHz
-    gain = pushing_gain(pushed_frequency(environment, trim, 1 - PUSH, "push_low"),
-                        pushed_frequency(environment, trim, 1 + PUSH, "push_high"), PUSH)
-    deck, output = compose(NOISE, environment, "noise", {**trim, "iref": f"{IREF:g}"})
+    # pushing gains at DC and the response at 1 MHz of the gate lines mixed by them
+    gain, line_gain = line_gains(RING, NOISE, environment, trim, IREF, PUSH, PUSH_NS, PUSH_START_NS, PUSH_CYCLES)
+    weights = mix_weights(gain, line_gain)
+    deck, output = compose(NOISE, environment, "noise", {**trim, "iref": f"{IREF:g}", **weights})
     response = parse_values(run(deck, output).read_text(errors="replace"), ["mix_ac_1m"])["mix_ac_1m"]
 
     # the modulated run
@@ -59,6 +56,7 @@ def modulation(environment):
         "coarse_code": code,
         "f_mhz": mean * 1e-6,
         "pushing_gain": gain,
+        **{f"pushing_gain_{line}": line_gain[line] for line in LINES},
         "line_response_1m": response,
         "fm_depth_ppm": depth * 1e6,
         "predicted_depth_ppm": predicted * 1e6,

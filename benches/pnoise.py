@@ -12,10 +12,11 @@ from aucro.bench import (BenchError, compose, cpu_seconds, main, phases,  # noqa
                          run, simulate, trim_values)
 from aucro.edges import rising_edges  # noqa: E402
 from aucro.noise import (channel_devices, contributors, history_step, injected_charge,  # noqa: E402
-                         mean_phase_shift, noise_sources, phase_per_charge, pushing_gain, read_noise_raw,
+                         mean_phase_shift, noise_sources, phase_per_charge, read_noise_raw,
                          ring_term_dbc, shared_term_dbc, total_dbc)
 from aucro.phases import phase_vectors  # noqa: E402
 from aucro.printed import parse_values  # noqa: E402
+from aucro.pushing import LINES, line_gains, mix_weights  # noqa: E402
 from aucro.trim import FINE_MID, search_coarse  # noqa: E402
 from aucro.wrdata import read_wrdata  # noqa: E402
 
@@ -59,8 +60,9 @@ DUT = "xdut."
 SWITCH_CURRENT_LIMIT = 1e-8
 MIX_GAIN_TOLERANCE = 1e-3
 
-# pushing gain from iref at 9.9 and 10.1 uA, short runs from the park snapshot
-# that hold at least two whole periods after 4 ns
+# pushing gains, from iref at 9.9 and 10.1 uA and from each line pushed alone
+# by 1%, short runs from the park snapshot that hold at least two whole
+# periods after 4 ns
 PUSH = 0.01
 PUSH_NS = 20
 PUSH_START_NS = 4
@@ -96,9 +98,12 @@ def sensitivity(environment, trim, reference, name, node, instant, after):
     return phase_per_charge(dphi, charge), step
 
 
-def switching_noise(environment, trim):
-    """S_i of the stage at n1 and the fractional bias-chain noise S_I / I^2, both per Hz at 1 MHz."""
-    deck, output = compose(NOISE, environment, "noise", {**trim, "iref": f"{IREF:g}"})
+def switching_noise(environment, trim, weights):
+    """S_i of the stage at n1 and the fractional bias-chain noise S_I / I^2, both per Hz at 1 MHz.
+
+    The bias-chain noise is that of the three gate lines mixed with weights.
+    """
+    deck, output = compose(NOISE, environment, "noise", {**trim, "iref": f"{IREF:g}", **weights})
     shared_raw = environment.folder / SHARED_RAW
     if shared_raw.exists():
         shared_raw.unlink()
@@ -143,20 +148,14 @@ def switching_noise(environment, trim):
             contributors(own, CONTRIBUTORS), contributors(shared_sources, CONTRIBUTORS))
 
 
-def pushed_frequency(environment, trim, scale, name):
-    output = simulate(OSC, environment, name,
-                      {**trim, "tstop": f"{PUSH_NS}n", "iref": f"{IREF * scale:.6g}"})
-    return phases(output, environment.vdd, PUSH_START_NS * 1e-9, min_cycles=PUSH_CYCLES).f_mhz
-
-
 def pnoise(environment):
     code, _ = search_coarse(OSC, environment)
     trim = trim_values(code, FINE_MID)
 
-    # noise spectra and pushing gain
-    stage_psd, shared_fraction, stage_top, shared_top = switching_noise(environment, trim)
-    gain = pushing_gain(pushed_frequency(environment, trim, 1 - PUSH, "push_low"),
-                        pushed_frequency(environment, trim, 1 + PUSH, "push_high"), PUSH)
+    # pushing gains and the noise spectra
+    gain, line_gain = line_gains(RING, NOISE, environment, trim, IREF, PUSH, PUSH_NS, PUSH_START_NS, PUSH_CYCLES)
+    weights = mix_weights(gain, line_gain)
+    stage_psd, shared_fraction, stage_top, shared_top = switching_noise(environment, trim, weights)
 
     # reference run
     reference_output = ring_run(environment, trim, "reference")
@@ -198,6 +197,7 @@ def pnoise(environment):
         "coarse_code": code,
         "f_mhz": f_mhz,
         "pushing_gain": gain,
+        **{f"pushing_gain_{line}": line_gain[line] for line in LINES},
         "n1_rms_ratio": n1_ratio,
     }
 

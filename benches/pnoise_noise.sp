@@ -1,11 +1,14 @@
 * AUCRO pnoise bench: stage noise at the switching point and bias-chain noise
 * bench parameters
-.param c0=0 c1=0 c2=1 c3=1 c4=0 f0=0 f1=0 f2=0 f3=1 iref=10u
+.param c0=0 c1=0 c2=1 c3=1 c4=0 f0=0 f1=0 f2=0 f3=1 iref=10u wn=1 wp=0 wf=0
 .param ramp_from=1 tramp=1n en_from=1 ten=10p tedge=100p
 * KLU gives wrong .noise results, so the sparse solver is named here.
 .options num_threads=1 sparse
 .include BENCH_DIR/fixture.spice
 .csparam iref_value={iref}
+.csparam wn={wn}
+.csparam wp={wp}
+.csparam wf={wf}
 
 * every ring node held at one voltage, each through its own ammeter
 vforce ring 0 {vdd/2}
@@ -19,9 +22,16 @@ vring6 xdut.n6 ring 0
 vring7 xdut.n7 ring 0
 hstage stage 0 vring1 1
 
-* mean fractional change of the two loop starving currents, gains set below
-emixn mix_n 0 xdut.icoarse 0 1
-emixp mix mix_n xdut.xcore.vpc 0 1
+* The three gate lines in one fractional current, each weighted by its own
+* share of the pushing gain (wn + wp + wf = 1), gains set below
+emixn mix_n 0 xdut.xcore.vnc 0 1
+emixp mix_p mix_n xdut.xcore.vpc 0 1
+emixf mix mix_p xdut.ifine 0 1
+
+* idle current sources at the PMOS diode and the fine diode, through which
+* the bench pushes one line alone
+ilinep xdut.xcore.vpd 0 0
+ilinef xdut.ifine 0 0
 
 .control
 * switching point, where loop stage 0 and latch inverter 1 leave n1 no current,
@@ -39,17 +49,30 @@ print switch_i
 
 * The DC gains of the gate lines from iref turn their voltages into
 * fractional currents, the unit of the pushing gain.
-tf v(xdut.icoarse) iref
+tf v(xdut.xcore.vnc) iref
 set gain_n = "$&transfer_function"
 tf v(xdut.xcore.vpc) iref
 set gain_p = "$&transfer_function"
-let scale_n = 0.5 / ($gain_n * iref_value)
-let scale_p = 0.5 / ($gain_p * iref_value)
+tf v(xdut.ifine) iref
+set gain_f = "$&transfer_function"
+let scale_n = wn / ($gain_n * iref_value)
+let scale_p = wp / ($gain_p * iref_value)
+let scale_f = wf / ($gain_f * iref_value)
 alter emixn gain = $&scale_n
 alter emixp gain = $&scale_p
+alter emixf gain = $&scale_f
 tf v(mix) iref
 let mix_gain = transfer_function * iref_value
 print mix_gain
+
+* fractional change of the PMOS line and of the fine line per ampere drawn
+* from its diode, each with the other lines held
+tf v(xdut.xcore.vpc) ilinep
+let line_p_per_a = transfer_function / ($gain_p * iref_value)
+print line_p_per_a
+tf v(xdut.ifine) ilinef
+let line_f_per_a = transfer_function / ($gain_f * iref_value)
+print line_f_per_a
 
 * the same fractional current at 1 MHz, where the gate-line filters act
 alter @iref[acmag] = 1
