@@ -6,48 +6,54 @@
 # slot width along the hole edge, so the hole is 2a square
 set a 9.0
 
-# Device bands of one quadrant, top to bottom: kind, W, L, island pitch,
-# left edge of the first island, islands. An island is {nets gate}: nets run
-# along its source and drain strips, left to right, so it has one finger less
-# than nets. Stage nets end in _A or _B, the first or second stage of the
-# quadrant, and the second stage's islands sit exactly one slot width right
-# of the first's, so both stages get the same wiring. The ring nodes of a
-# stage are home (its input, its latch output), out (its output) and lin
-# (its latch input). The starving devices of the two stages alternate, A B A
-# B, a dummy island of the same fingers sits between the two stages of the
-# switch bands, and a dummy finger closes each band. Gate "-" ties a dummy to its strips. A band marked "beside" holds a
-# quarter of a shared reference and sits left of the band before it, on the
-# same rows. The stage centre below is the middle of a stage's straps.
+# Device bands of one quadrant, top to bottom: kind, W, L, island pitch (or
+# island offsets), left edge of the first island, islands. An island is
+# {nets gate}: nets run along its source and drain strips, left to right, so
+# it has one finger less than nets. Stage nets end in _A or _B, the first or
+# second stage of the quadrant, and the second stage's islands sit exactly
+# one slot width right of the first's, so both stages get the same wiring.
+# The ring nodes of a stage are home (its input, its latch output), out (its
+# output) and lin (its latch input). The starving devices of a stage are two
+# islands the same distance either side of its centre, alternating A B A B
+# with the other stage's, and each has its drain in the middle. A dummy
+# island of the same fingers sits between the two stages of the switch
+# bands, and a dummy finger closes each band. Gate "-" ties a dummy to its
+# strips. A band marked "beside" holds a quarter of a shared reference and
+# sits left of the band before it, on the same rows. c_a is the centre of
+# the first stage.
 set c_a -3.4
 proc at {c w} { return [expr {$c - $w / 2.0}] }
+
+# island offsets A B A B for a stage split d either side of its centre
+proc split_islands {d} { return [list 0.0 $::a [expr {2 * $d}] [expr {$::a + 2 * $d}]] }
 set bands [list \
     [list ntap] \
-    [list pfet 0.42 0.15 9.0 [at $c_a 0.73] {{{vdd home_A} parkp_A} {{vdd home_B} parkp_B}}] \
     [list pfet 2.25 0.15 9.0 [at $c_a 0.73] {{{vdd latchp_A} lin_A} {{vdd latchp_B} lin_B}}] \
-    [list pfet 7.7 0.15 9.0 [at [expr {$c_a - 9.0}] 0.73] {{{latchp_A home_A} vpc} {{latchp_B home_B} vpc}
-        {{latchp_A home_A} vpc} {{latchp_B home_B} vpc}}] \
-    [list ntap] \
-    [list pfet 8.0 0.15 9.0 [at [expr {$c_a - 9.0}] 2.05] {{{loopp_A out_A loopp_A out_A loopp_A} vpc}
+    [list pfet 0.42 0.15 9.0 [at $c_a 0.73] {{{vdd home_A} parkp_A} {{vdd home_B} parkp_B}}] \
+    [list pfet 3.85 0.15 [split_islands 5.5] [at [expr {$c_a - 5.5}] 1.17] {{{latchp_A home_A latchp_A} vpc}
+        {{latchp_B home_B latchp_B} vpc} {{latchp_A home_A latchp_A} vpc} {{latchp_B home_B latchp_B} vpc}}] \
+    [list ntap vdd wide] \
+    [list pfet 8.0 0.15 [split_islands 6.0] [at [expr {$c_a - 6.0}] 2.05] {{{loopp_A out_A loopp_A out_A loopp_A} vpc}
         {{loopp_B out_B loopp_B out_B loopp_B} vpc} {{loopp_A out_A loopp_A out_A loopp_A} vpc}
         {{loopp_B out_B loopp_B out_B loopp_B} vpc}}] \
+    [list beside pfet 1.75 0.15 4.5 -30.0 {{{vdd vpd vdd} vpd}}] \
     [list pfet 7.0 0.15 4.5 [at $c_a 2.05] {{{head_A loopp_A head_A loopp_A head_A} home_A}
         {{vdd vdd vdd vdd vdd} -} {{head_B loopp_B head_B loopp_B head_B} home_B}}] \
-    [list pfet 1.75 0.15 4.5 [at [expr {$c_a + 4.5}] 1.17] {{{vdd vpd vdd} vpd}}] \
     [list ntap] \
     [list ptap] \
+    [list nfet 1.5 0.3 9.0 [at $c_a 0.88] {{{vss latchn_A} lin_A} {{vss latchn_B} lin_B}}] \
+    [list nfet 3.5 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{loopn_A out_A loopn_A} vnc}
+        {{loopn_B out_B loopn_B} vnc} {{loopn_A out_A loopn_A} vnc} {{loopn_B out_B loopn_B} vnc}}] \
+    [list beside nfet 1.825 1.5 4.5 -30.0 {{{vss icoarse} icoarse}}] \
     [list nfet 6.0 0.15 4.5 [at $c_a 1.17] {{{foot_A loopn_A foot_A} home_A} {{vss vss vss} -}
         {{foot_B loopn_B foot_B} home_B}}] \
-    [list nfet 7.0 0.5 9.0 [at [expr {$c_a - 9.0}] 1.08] {{{loopn_A out_A} icoarse} {{loopn_B out_B} icoarse}
-        {{loopn_A out_A} icoarse} {{loopn_B out_B} icoarse}}] \
-    [list beside nfet 1.825 1.5 4.5 -30.0 {{{vss icoarse} icoarse}}] \
     [list ptap] \
-    [list nfet 4.0 1.0 9.0 [at [expr {$c_a - 9.0}] 1.58] {{{latchn_A home_A} ifine} {{latchn_B home_B} ifine}
-        {{latchn_A home_A} ifine} {{latchn_B home_B} ifine}}] \
+    [list nfet 2.0 1.0 [split_islands 6.5] [at [expr {$c_a - 6.5}] 2.87] {{{latchn_A home_A latchn_A} ifine}
+        {{latchn_B home_B latchn_B} ifine} {{latchn_A home_A latchn_A} ifine} {{latchn_B home_B latchn_B} ifine}}] \
     [list beside nfet 1.0 1.0 4.5 -30.0 {{{vss ifine vss} ifine}}] \
-    [list nfet 1.4 0.5 9.0 [at [expr {$c_a - 9.0}] 1.08] {{{latchn_A home_A} icoarse} {{latchn_B home_B} icoarse}
-        {{latchn_A home_A} icoarse} {{latchn_B home_B} icoarse}}] \
+    [list nfet 0.7 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{latchn_A home_A latchn_A} vnc}
+        {{latchn_B home_B latchn_B} vnc} {{latchn_A home_A latchn_A} vnc} {{latchn_B home_B latchn_B} vnc}}] \
     [list beside nfet 1.85 0.5 4.5 -30.0 {{{vss vpd} icoarse}}] \
-    [list nfet 1.5 0.3 9.0 [at $c_a 0.88] {{{vss latchn_A} lin_A} {{vss latchn_B} lin_B}}] \
     [list nfet 0.42 0.15 9.0 [at $c_a 0.73] {{{vss home_A} parkn_A} {{vss home_B} parkn_B}}] \
     [list ptap] \
     [list nfet 7.5 0.15 4.5 [at [expr {$c_a - 2.25}] 2.05] {{{vss foot_A vss foot_A vss} run}
@@ -64,19 +70,46 @@ set bands [list \
 # that carries them. Interdigitation puts the two stages of a quadrant in
 # different surroundings, and this makes up the extracted capacitance that
 # the lighter stage's nets lack. Tuned on the present table.
-set stage_trim {loopn_B 1.12 loopp_B 6.7 head_B 2.0 foot_B 2.76 latchn_B 7.9 latchp_B 1.94 home_A 13.3}
+set stage_trim {loopn_B 3.92 loopp_B 8.41 head_B 4.24 foot_B 6.06 latchn_A 3.26 latchp_A 0.89}
+
+# The same for ring nodes, in the last band that carries them, where the
+# node track has only supply tracks beside it. The odd nodes come out
+# lighter, because the out run of slot A and the home run of slot B are the
+# same node and face each other.
+set node_trim {home_B 2.96}
 
 # nodes that park high, a snapshot of the running mode
 set park_high {1 3 4 6}
 
-# Vertical met3 straps, x in the quadrant frame. Per-slot straps are offsets
-# from the left edge of the node devices of the slot.
-set slot_straps {home 0.9 out 1.6 head 2.3 loopp 3.0 loopn 3.7 lin 4.4 foot 5.1 latchp 5.8 latchn 6.5
-    parkn 7.2 parkp 7.9 vss 8.6}
-set column_straps {vss -24.2 vdd -23.5 icoarse -22.8 ifine -22.1 vpc -21.4 vpd -20.7 run -20.0 runb -19.3}
+# The bands start this far below the hole edge, so that the top bands of
+# the next quadrant clear this quadrant's right end with the well spacing.
+set band_gap 8.5
+
+# Vertical wires, x in the quadrant frame. Per-slot ones are offsets from
+# the left edge of the node devices of the slot, whose stage centre is at
+# stage_middle. The bus stubs land on the node pins at the hole edge, and
+# the nodes run down on met4, 3 um apart, so that no node wire has a close
+# neighbour. The other nets of the slot have met3 straps in pairs between
+# the node runs, and nets that never share a band share a strap line.
+set stage_middle 4.75
+set node_pins {home 0.9 out 1.6 lin 4.4}
+set node_runs {home 3.25 lin 6.25 out 9.25}
+set slot_straps {parkp 1.4 latchp 2.1 loopp 2.1 loopn 2.1 parkn 2.1 latchn 4.4 head 5.1 foot 7.4 vss 8.1}
+set column_straps {vss -24.2 vdd -23.5 icoarse -22.8 ifine -22.1 vpd -21.4 vpc -20.7 run -20.0 runb -19.3
+    vnc -18.6}
+
+# Strip tracks of a band are at least this far apart: 0.7 um in the
+# quadrants, where the ring nodes have tracks, and 0.5 um in the filter
+# blocks.
+set track_step 0.5
+set node_track_step 0.7
+
+# The rings start no higher than this below the bands, to leave the two
+# filter corners room for their resistors and capacitors.
+set ring_floor -118.5
 
 # met4 rings, outermost first: name and width
-set rails {vss 1.2 vdd 1.2 icoarse 0.6 ifine 0.6 vpc 0.6 vpd 0.6 run 0.6 runb 0.6}
+set rails {vss 1.2 vdd 1.2 icoarse 0.6 ifine 0.6 vpc 0.6 vpd 0.6 run 0.6 runb 0.6 vnc 0.6}
 
 # node bus in the hole: track offsets from the hole edge
 set track_pitch 0.5
@@ -178,9 +211,23 @@ proc strip {kind x y1 y2 m1lo m1hi} {
     R m1 [expr {$x - 0.13}] [expr {min($m1lo, $y1)}] [expr {$x + 0.13}] [expr {max($m1hi, $y2)}]
 }
 
+# A ring node's drain strip: contacts and li over the whole width, met1
+# only where its via meets the track, so that the neighbouring source strips
+# face thin li and not a met1 wall. Drain resistance costs nothing here.
+proc drain_strip {kind x y1 y2 ty} {
+    set c [expr {$kind eq "nfet" ? "ndc" : "pdc"}]
+    R $c [expr {$x - 0.085}] [expr {$y1 + 0.06}] [expr {$x + 0.085}] [expr {$y2 - 0.06}]
+    R li [expr {$x - 0.085}] [expr {$y1 - 0.02}] [expr {$x + 0.085}] [expr {$y2 + 0.02}]
+    # the li contact as near the track as the diffusion allows
+    set yv [expr {min(max($ty, $y1 + 0.145), $y2 - 0.145)}]
+    R viali [expr {$x - 0.085}] [expr {$yv - 0.085}] [expr {$x + 0.085}] [expr {$yv + 0.085}]
+    R m1 [expr {$x - 0.13}] [expr {min($ty, $yv) - 0.16}] [expr {$x + 0.13}] [expr {max($ty, $yv) + 0.16}]
+}
+
 # one island at x (left edge of diffusion), diffusion y..y+w; returns the
-# strip centres and the x of its right edge
-proc island {kind x y w l nets gate m1lo gy} {
+# strip centres and the x of its right edge. Nets in drains, with their
+# track y, get drain strips.
+proc island {kind x y w l nets gate m1lo gy {drains {}}} {
     global sd
     set nf [expr {[llength $nets] - 1}]
     set x2 [expr {$x + $sd + $nf * ($l + $sd)}]
@@ -190,7 +237,12 @@ proc island {kind x y w l nets gate m1lo gy} {
     for {set i 0} {$i <= $nf} {incr i} {
         set xc [expr {$x + $sd / 2.0 + $i * ($l + $sd)}]
         lappend centres $xc
-        strip $kind $xc $y $top $m1lo $top
+        set n [lindex $nets $i]
+        if {[dict exists $drains $n]} {
+            drain_strip $kind $xc $y $top [dict get $drains $n]
+        } else {
+            strip $kind $xc $y $top $m1lo $top
+        }
     }
     # gates up to a poly bar above the diffusion
     for {set i 0} {$i < $nf} {incr i} {
@@ -220,10 +272,10 @@ proc island {kind x y w l nets gate m1lo gy} {
 # A band of islands from x0; returns its bottom y. Tracks of the strip nets
 # run over the diffusion on met2, the gate track above the poly bar.
 proc band {spec x0 ytop straps} {
-    global sd stage_centre stage_trim trimmed
-    lassign $spec kind w l pitch first islands
+    global sd stage_centre stage_trim node_trim trimmed band_number last_band track_step
+    lassign $spec kind w l pitch first islands rail
     if {$kind eq "ntap" || $kind eq "ptap"} {
-        return [tapband $kind $x0 $ytop $straps]
+        return [tapband $kind $x0 $ytop $straps [lindex $spec 1] [lindex $spec 2]]
     }
     # Strip nets, the first stage's at the top and the second stage's in
     # reverse order at the bottom, so the two stages' tracks see the same
@@ -239,9 +291,11 @@ proc band {spec x0 ytop straps} {
             }
         }
     }
+    # The home node goes outermost, away from the supply track in the middle.
+    set first_stage [concat [lsearch -all -inline $first_stage home_*] [lsearch -all -inline -not $first_stage home_*]]
     set second_stage {}
     foreach n $first_stage { set second_stage [linsert $second_stage 0 [string range $n 0 end-1]B] }
-    set rail [expr {$kind eq "nfet" ? "vss" : "vdd"}]
+    if {$rail eq ""} { set rail [expr {$kind eq "nfet" ? "vss" : "vdd"}] }
     if {$rail ni $shared} { lappend shared $rail }
     set nets [concat $first_stage $shared $second_stage]
     set ntr [llength $nets]
@@ -264,34 +318,53 @@ proc band {spec x0 ytop straps} {
     set ngt [expr {max(1, [llength $gates])}]
     set top [expr {$ytop - 0.9 - ($ngt - 1) * 0.5}]
     set y [expr {$top - $w}]
-    set trk_lo [expr {$top - 0.2 - ($ntr - 1) * 0.5}]
+    # In the quadrants the strip tracks of the stage bands spread over a wide
+    # diffusion. A reference band beside them keeps the plain pitch, because
+    # the supply track of the band it sits beside runs through its straps.
+    set step $track_step
+    if {$track_step > 0.5 && $first_stage ne "" && $ntr > 1} {
+        set step [expr {max($track_step, min(1.2, ($w - 0.5) / ($ntr - 1)))}]
+    }
+    set trk_lo [expr {$top - 0.2 - ($ntr - 1) * $step}]
     set m1lo [expr {$trk_lo - 0.16}]
 
-    # islands on the pitch, and a dummy finger at each end, no further out
-    # than the gap between islands and at most 1 um
+    # islands on the pitch or at the listed offsets, and a dummy finger at
+    # each end, no further out than the closest gap between islands and at
+    # most 1 um
     set nf [expr {[llength [lindex $islands 0 0]] - 1}]
     set width [expr {$sd + $nf * ($l + $sd)}]
-    set gap [expr {min($pitch - $width, 1.0)}]
+    if {[llength $pitch] > 1} {
+        set offsets $pitch
+        set space 1e9
+        foreach o1 [lrange $offsets 0 end-1] o2 [lrange $offsets 1 end] { set space [expr {min($space, $o2 - $o1)}] }
+    } else {
+        set offsets {}
+        for {set i 0} {$i < [llength $islands]} {incr i} { lappend offsets [expr {$i * $pitch}] }
+        set space $pitch
+    }
+    set gap [expr {min($space - $width, 1.0)}]
     set single [expr {2 * $sd + $l}]
     set placed [list [list [expr {$first - $gap - $single}] [list $rail $rail] -]]
-    set i 0
-    foreach isl $islands {
-        lappend placed [list [expr {$first + $i * $pitch}] {*}$isl]
-        incr i
+    foreach isl $islands offset $offsets {
+        lappend placed [list [expr {$first + $offset}] {*}$isl]
     }
     set last [lindex $islands end 0]
-    set xlast [expr {$first + ($i - 1) * $pitch + $sd + ([llength $last] - 1) * ($l + $sd) + $gap}]
+    set xlast [expr {$first + [lindex $offsets end] + $sd + ([llength $last] - 1) * ($l + $sd) + $gap}]
     lappend placed [list $xlast [list $rail $rail] -]
+    set drains {}
+    foreach n $nets {
+        if {[regexp {^(home|out)_} $n]} { dict set drains $n [expr {$top - 0.2 - [lsearch -exact $nets $n] * $step}] }
+    }
     set xs {}
     set gate_xs {}
     foreach item $placed {
         lassign $item x inets igate
         set gy [expr {$top + 0.75 + max(0, [lsearch -exact $gates $igate]) * 0.5}]
-        lassign [island $kind $x $y $w $l $inets $igate $m1lo $gy] centres x2
+        lassign [island $kind $x $y $w $l $inets $igate $m1lo $gy $drains] centres x2
         if {$igate ne "-"} { lappend gate_xs $igate [expr {($x + $x2) / 2.0}] }
         if {$igate eq "-"} {
             # a dummy's strips share one rail via, since its fingers may be too close for two
-            set ty [expr {$top - 0.2 - [lsearch -exact $nets $rail] * 0.5}]
+            set ty [expr {$top - 0.2 - [lsearch -exact $nets $rail] * $step}]
             R m1 [expr {[lindex $centres 0] - 0.13}] [expr {$ty - 0.16}] [expr {[lindex $centres end] + 0.13}] [expr {$ty + 0.16}]
             via1t [lindex $centres 0] $ty
             lappend xs $rail [lindex $centres 0] $rail [lindex $centres end]
@@ -299,7 +372,7 @@ proc band {spec x0 ytop straps} {
         }
         set prev {}
         foreach xc $centres n $inets {
-            set ty [expr {$top - 0.2 - [lsearch -exact $nets $n] * 0.5}]
+            set ty [expr {$top - 0.2 - [lsearch -exact $nets $n] * $step}]
             via1t $xc $ty
             lappend xs $n $xc
             # neighbouring strips of one net share a met1 bar at their track
@@ -312,11 +385,11 @@ proc band {spec x0 ytop straps} {
     set x0 [lindex $placed 0 0]
     set xend $x2
 
-    # Tracks. A stage track is made symmetric about the middle of its stage's
-    # straps, so that the straps of the other stage cross it as often on one
-    # side as on the other, and both stages see the same crossings.
+    # Tracks. A stage track is made symmetric about its stage's centre, so
+    # that the straps of the other stage cross it as often on one side as on
+    # the other, and both stages see the same crossings.
     foreach n $nets {
-        set ty [expr {$top - 0.2 - [lsearch -exact $nets $n] * 0.5}]
+        set ty [expr {$top - 0.2 - [lsearch -exact $nets $n] * $step}]
         set lo 1e9; set hi -1e9
         foreach {m xc} $xs { if {$m eq $n} { set lo [expr {min($lo, $xc)}]; set hi [expr {max($hi, $xc)}] } }
         if {[regexp {_([AB])$} $n -> stage]} {
@@ -327,6 +400,9 @@ proc band {spec x0 ytop straps} {
             if {[dict exists $stage_trim $n] && ![info exists trimmed($n)]} {
                 set lo [expr {$lo - [dict get $stage_trim $n]}]
                 set trimmed($n) 1
+            }
+            if {[dict exists $node_trim $n] && $last_band($n) == $band_number} {
+                set lo [expr {$lo - [dict get $node_trim $n]}]
             }
         }
         foreach {m xs_} $straps { if {$m eq $n} { set lo [expr {min($lo, $xs_)}]; set hi [expr {max($hi, $xs_)}]
@@ -357,12 +433,13 @@ proc band {spec x0 ytop straps} {
     return [list $bottom $x0 $xend]
 }
 
-# tap strip across the column, tied to its supply track
-proc tapband {kind x0 ytop straps} {
+# tap strip across the column, tied to its supply track; a wide one also
+# reaches the references left of the column
+proc tapband {kind x0 ytop straps {net ""} {wide ""}} {
     global device_left device_right shared_left
-    set x0 [expr {$kind eq "ptap" ? $shared_left : $device_left}]
+    set x0 [expr {$kind eq "ptap" || $wide ne "" ? $shared_left : $device_left}]
     set column_right $device_right
-    set net [expr {$kind eq "ntap" ? "vdd" : "vss"}]
+    if {$net eq ""} { set net [expr {$kind eq "ntap" ? "vdd" : "vss"}] }
     set diff [expr {$kind eq "ntap" ? "nsd" : "psd"}]
     set cont [expr {$kind eq "ntap" ? "nsc" : "psc"}]
     set yc [expr {$ytop - 0.5}]
@@ -386,9 +463,10 @@ proc tapband {kind x0 ytop straps} {
     return [list [expr {$yc - 0.4}] $x0 $column_right]
 }
 
-# highest and lowest track of every net in the column
+# every track of every net in the column, and the highest and lowest
 proc track_seen {net y} {
-    global track_top track_bottom
+    global track_top track_bottom track_ys
+    lappend track_ys($net) $y
     if {![info exists track_top($net)] || $y > $track_top($net)} { set track_top($net) $y }
     if {![info exists track_bottom($net)] || $y < $track_bottom($net)} { set track_bottom($net) $y }
 }
@@ -466,28 +544,32 @@ proc bus {} {
 # one quadrant: stages 2q and 2q+1
 
 proc quadrant {} {
-    global a q bands slot_straps column_straps rails park_high column_left device_left device_right
-    global pin_shift
-    global track_top track_bottom trimmed
+    global a q bands slot_straps node_runs stage_middle band_gap column_straps rails park_high column_left
+    global device_left device_right pin_shift ring_floor
+    global track_top track_bottom track_ys trimmed
     array unset track_top
     array unset track_bottom
+    array unset track_ys
     array unset trimmed
 
     # straps of this quadrant
     set straps {}
     set tops {}
+    set runs {}
     foreach {slot x0} [list A [expr {$pin_shift - $a}] B $pin_shift] {
-        set ::stage_centre($slot) [expr {$x0 + ([lindex $slot_straps 1] + [lindex $slot_straps end]) / 2.0}]
-        # Node straps start at the hole edge, where the bus stubs land on them.
-        # The first slot's supply strap goes on to tie the outer shield, at
-        # the midline where no node stub is near.
-        set t {home 0 out 0 lin 0}
-        if {$slot eq "A"} { dict set t vss 0.3 }
+        set ::stage_centre($slot) [expr {$x0 + $stage_middle}]
+        foreach {net dx} $node_runs {
+            lappend straps ${net}_$slot [expr {$x0 + $dx}]
+            lappend runs ${net}_$slot $x0
+        }
+        # Both supply straps run up to the hole edge, so that both stages'
+        # out runs see the same neighbour. The first slot's ties the outer
+        # shield there, at the midline where no node stub is near.
         foreach {net dx} $slot_straps {
-            set n [expr {$net in {vss vdd} ? $net : "${net}_$slot"}]
+            set n [expr {$net eq "vss" ? $net : "${net}_$slot"}]
             lappend straps $n [expr {$x0 + $dx}]
-            if {[dict exists $t $net]} {
-                lappend tops $n [expr {$x0 + $dx}] [expr {-$a + [dict get $t $net]}]
+            if {$net eq "vss"} {
+                lappend tops $n [expr {$x0 + $dx}] [expr {$slot eq "A" ? -$a + 0.3 : -$a - 0.3}]
             } else {
                 lappend tops $n [expr {$x0 + $dx}] -
             }
@@ -495,12 +577,23 @@ proc quadrant {} {
     }
     foreach {net x} $column_straps { lappend straps $net $x }
 
-    # bands
-    set y [expr {-$a - 11.5}]
+    # bands, and the last band of each strip net
+    array unset ::last_band
+    set i 0
+    foreach spec $bands {
+        foreach island [lindex $spec 5] {
+            foreach net [lindex $island 0] { set ::last_band($net) $i }
+        }
+        incr i
+    }
+    set y [expr {-$a - $band_gap}]
     set well_top {}
     set shared_straps {}
     foreach {net x} $column_straps { lappend shared_straps $net $x }
+    set ::band_number -1
+    set ::track_step $::node_track_step
     foreach spec $bands {
+        incr ::band_number
         if {[lindex $spec 0] eq "beside"} {
             lassign [band [lrange $spec 1 end] $column_left $row_top $shared_straps] bottom
             set y [expr {min($y, $bottom - 0.5)}]
@@ -521,7 +614,8 @@ proc quadrant {} {
     if {$well_top ne ""} {
         R nwell [expr {$device_left - 0.4}] $well_bottom [expr {$device_right + 0.4}] $well_top
     }
-    set column_bottom $y
+    set ::track_step 0.5
+    set column_bottom [expr {min($y, $ring_floor)}]
 
     # supply rings
     set ry [expr {$column_bottom + 0.5}]
@@ -553,8 +647,40 @@ proc quadrant {} {
         if {![info exists track_top($net)]} continue
         strap $net $x $track_top($net) $rail_y park
     }
+    foreach {net x0} $runs {
+        node_run $net $x0
+    }
 
     bus
+}
+
+# A node from its pin at the hole edge to its met4 run. The out pin jogs
+# across the other two on met4 just below the hole, and home and lin jog on
+# met3 below that, so no node wire crosses another on its own layer.
+proc node_run {net x0} {
+    global a node_pins node_runs track_ys
+    set kind [lindex [split $net _] 0]
+    set xp [expr {$x0 + [dict get $node_pins $kind]}]
+    set xr [expr {$x0 + [dict get $node_runs $kind]}]
+    set top [expr {-$a + 0.19}]
+    if {$kind eq "out"} {
+        set yj [expr {-$a - 2.5}]
+        vw m3 $xp [expr {$yj - 0.19}] $top 0.38
+        via3 $xp $yj
+        hw m4 [expr {$xp - 0.19}] [expr {$xr + 0.19}] $yj 0.38
+    } else {
+        set yj [expr {-$a - 4.0}]
+        vw m3 $xp [expr {$yj - 0.19}] $top 0.38
+        hw m3 [expr {$xp - 0.19}] [expr {$xr + 0.19}] $yj 0.38
+        via3 $xr $yj
+    }
+    # a via stack onto every track of the node, with enough met3 for its area rule
+    set ys [lsort -real $track_ys($net)]
+    vw m4 $xr [expr {[lindex $ys 0] - 0.19}] [expr {$yj + 0.19}] 0.38
+    foreach y $ys {
+        vw m3 $xr [expr {$y - 0.35}] [expr {$y + 0.35}] 0.38
+        via3 $xr $y
+    }
 }
 
 proc strap {net x ytop rail_y parkvar} {
@@ -581,8 +707,17 @@ proc strap {net x ytop rail_y parkvar} {
 }
 
 # ---------------------------------------------------------------------------
-# PMOS gate-line filter, its bypass and the bypass hold-off, drawn once in
-# the empty corner left of quadrant 0's bands
+# Gate-line filters. The bypass devices of both lines sit with the bypass
+# hold-off in the empty corner left of quadrant 0's bands, the PMOS line's
+# resistor and capacitors beside them. The NMOS line's resistor and
+# capacitor take the empty corner right of quadrant 0's bands.
+
+# an island of n fingers whose strips alternate between nets a and b
+proc fingers {a b n} {
+    set nets {}
+    for {set i 0} {$i <= $n} {incr i} { lappend nets [expr {$i % 2 ? $b : $a}] }
+    return $nets
+}
 
 set filter_bands [list \
     [list pfet 0.42 8.0 9.0 -62.0 {{{vdd hold} runb}}] \
@@ -595,10 +730,22 @@ set filter_bands [list \
     [list ptap] \
 ]
 
+# The NMOS line's PMOS bypass and its dummy have their body on icoarse, so
+# they get their own well, tap and end dummies on icoarse.
+set line_bands [list \
+    [list pfet 4.0 0.15 12.0 -62.0 [list [list [fingers vnc icoarse 24] bypassb] \
+        [list [fingers vnc vnc 12] bypass]] icoarse] \
+    [list ntap icoarse] \
+    [list ptap] \
+    [list nfet 2.0 0.15 4.0 -62.0 {{{vnc icoarse vnc} bypass} {{vnc vnc} bypassb}}] \
+]
+
 # local straps, left to right; the ring nets leave upwards to their rings,
 # the leftmost lowest so that no strap crosses another net's wire
 set filter_straps {vss -40.0 vdd -39.3 vpc -38.6 vpd -37.9 runb -37.2 hold -36.5 bypass -35.8 bypassb -35.1}
 set filter_exit {vss -36.0 vdd -35.3 vpc -34.6 vpd -33.9 runb -33.2}
+set line_straps {vss -39.3 icoarse -38.6 vnc -37.9 bypass -35.8 bypassb -35.1}
+set line_exit {vss -22.0 icoarse -21.3 vnc -20.6}
 
 # a generator cell with its origin at x y; llx lly is the lower left corner
 # of the cell about its origin, which "move to" places
@@ -611,53 +758,82 @@ proc gencell_at {name cell x y llx lly args} {
     select clear
 }
 
-proc filter_block {} {
-    global filter_bands filter_straps filter_exit rail_centers device_left device_right shared_left
-    global track_top track_bottom
-    array unset track_top
-    array unset track_bottom
-    set saved [list $device_left $device_right $shared_left]
-    set device_left -66.0; set device_right -34.6; set shared_left -66.0
-
-    # devices
-    set y -38.0
+# bands from y down between the given well edges, one n well over every run
+# of p bands and n taps; returns the y below the last band
+proc filter_rows {specs y well_left well_right straps} {
     set well_top {}
-    foreach spec $filter_bands {
+    foreach spec $specs {
         set row_top $y
-        lassign [band $spec -66.0 $y $filter_straps] bottom
+        lassign [band $spec $well_left $y $straps] bottom
         if {[lindex $spec 0] in {pfet ntap}} {
             if {$well_top eq ""} { set well_top [expr {$row_top + 0.2}] }
             set well_bottom [expr {$bottom - 0.6}]
         } elseif {$well_top ne ""} {
-            R nwell -66.4 $well_bottom -34.2 $well_top
+            R nwell $well_left $well_bottom $well_right $well_top
             set well_top {}
         }
         set y [expr {$bottom - 0.5}]
     }
+    if {$well_top ne ""} { R nwell $well_left $well_bottom $well_right $well_top }
+    return $y
+}
+
+# met3 straps of a filter block, each from its lowest track to its highest
+# track or its exit, and the exits to the rings
+proc filter_straps {straps exits reach} {
+    global track_top track_bottom rail_centers
+    foreach {net x} $straps {
+        set lo $track_bottom($net); set hi $track_top($net)
+        if {[dict exists $exits $net]} { set hi [expr {max($hi, [dict get $exits $net])}] }
+        if {[dict exists $reach $net]} {
+            set lo [expr {min($lo, [dict get $reach $net])}]
+            set hi [expr {max($hi, [dict get $reach $net])}]
+        }
+        vw m3 $x [expr {$lo - 0.19}] [expr {$hi + 0.19}] 0.38
+        if {[dict exists $exits $net]} {
+            set y [dict get $exits $net]
+            set xr [dict get $rail_centers $net]
+            hw m3 $xr $x $y 0.38
+            via3 $xr $y
+        }
+    }
+}
+
+# resistor end: li, contacts and vias up to a met3 pad
+proc res_end {x y} {
+    R li [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]
+    mcon $x $y
+    via1 $x $y
+    via2 $x $y
+}
+
+proc filter_block {} {
+    global filter_bands filter_straps filter_exit line_bands line_straps line_exit
+    global rail_centers device_left device_right shared_left
+    global track_top track_bottom
+    set saved [list $device_left $device_right $shared_left]
+
+    # PMOS line bypass and the hold-off
+    array unset track_top
+    array unset track_bottom
+    set device_left -66.0; set device_right -34.6; set shared_left -66.0
+    filter_rows $filter_bands -38.0 -66.4 -34.2 $filter_straps
+    filter_straps $filter_straps $filter_exit {vss -72.0 vpd -102.67 hold -63.5}
+    set bypass_top [list bypass $track_top(bypass) bypassb $track_top(bypassb)]
+
+    # NMOS line bypass above it, in its own well at icoarse; its gate straps
+    # go on down to those of the PMOS line bypass
+    array unset track_top
+    array unset track_bottom
+    set device_left -66.0; set device_right -41.0; set shared_left -66.0
+    filter_rows $line_bands -20.5 -66.4 -40.6 $line_straps
+    filter_straps $line_straps $line_exit $bypass_top
     lassign $saved device_left device_right shared_left
 
     # capacitors and the resistor chain, drawn by the PDK generators
     gencell_at filter_cap sky130_fd_pr__cap_mim_m3_1 -84.0 -58.0 -15.93 -15.2 w 30 l 30
     gencell_at hold_cap sky130_fd_pr__cap_mim_m3_1 -52.0 -68.0 -3.93 -3.2 w 6 l 6
     gencell_at filter_res sky130_fd_pr__res_high_po_0p35 -68.0 -90.0 -32.96 -13.75 l 27.5 w 0.35 nx 80 snake 1 guard 0
-
-    # straps, and the exits of the ring nets
-    array set reach {}
-    foreach {net y} $filter_exit { set reach($net) $y }
-    set reach(hold) -63.5
-    foreach {net x} $filter_straps {
-        set lo $track_bottom($net); set hi $track_top($net)
-        if {[info exists reach($net)]} { set hi [expr {max($hi, $reach($net))}] }
-        if {$net eq "vss"} { set lo [expr {min($lo, -72.0)}] }
-        if {$net eq "vpd"} { set lo [expr {min($lo, -102.67)}] }
-        if {$net eq "hold"} { set lo [expr {min($lo, -63.5)}] }
-        vw m3 $x [expr {$lo - 0.19}] [expr {$hi + 0.19}] 0.38
-        if {[dict exists $filter_exit $net]} {
-            set xr [dict get $rail_centers $net]
-            hw m3 $xr $x $reach($net) 0.38
-            via3 $xr $reach($net)
-        }
-    }
 
     # filter capacitor: top plate to the vpc exit, bottom plate strip to the vss exit
     vw m4 -84.0 -44.0 -34.4 1.0
@@ -674,17 +850,42 @@ proc filter_block {} {
     via3 -40.0 -71.5
 
     # resistor ends: the right end to the vpd strap, the left end to the vpc ring
-    foreach {x net} [list -35.215 vpd -100.785 vpc] {
-        set y -102.67
-        R li [expr {$x - 0.175}] [expr {$y - 0.3}] [expr {$x + 0.175}] [expr {$y + 0.3}]
-        mcon $x $y
-        via1 $x $y
-        via2 $x $y
-    }
+    res_end -35.215 -102.67
+    res_end -100.785 -102.67
     hw m3 -37.9 -35.215 -102.67 0.37
     set xr [dict get $rail_centers vpc]
     hw m3 $xr -100.785 -102.67 0.37
     via3 $xr -102.67
+}
+
+# NMOS line: twenty 220 um segments as one serpentine of sixty-four 68.75 um
+# legs, and its capacitor, right of quadrant 0's bands and just above the
+# rings
+proc line_passives {} {
+    global rail_centers
+    set base [expr {[dict get $rail_centers vnc] + 0.3}]
+    set yr [expr {$base + 37.5}]
+    set yc [expr {$yr - 16.0}]
+    gencell_at line_res sky130_fd_pr__res_high_po_0p35 50.0 $yr -26.32 -34.375 l 68.75 w 0.35 nx 64 snake 1 guard 0
+    gencell_at line_cap sky130_fd_pr__cap_mim_m3_1 92.0 $yc -10.93 -10.2 w 20 l 20
+
+    # resistor ends straight down to the icoarse and vnc rings
+    foreach {x net} {23.855 icoarse 76.145 vnc} {
+        set y [expr {$yr - 33.295}]
+        res_end $x $y
+        set yring [dict get $rail_centers $net]
+        vw m3 $x [expr {$yring - 0.19}] [expr {$y + 0.185}] 0.37
+        via3 $x $yring
+    }
+
+    # Capacitor top plate up and across on met4 into the vnc ring, the
+    # innermost, and the bottom plate on met3 under the rings to vss.
+    set xr [expr {-[dict get $rail_centers vnc]}]
+    vw m4 91.0 [expr {$yc + 7.0}] [expr {$yc + 14.0}] 1.0
+    hw m4 91.0 $xr [expr {$yc + 13.5}] 1.0
+    set xr [expr {-[dict get $rail_centers vss]}]
+    hw m3 102.0 $xr $yc 1.0
+    via3 $xr $yc
 }
 
 # ---------------------------------------------------------------------------
@@ -706,6 +907,7 @@ for {set q 0} {$q < 4} {incr q} {
 }
 set q 0
 filter_block
+line_passives
 
 # spokes from the inner shield to a substrate tap at the centre
 for {set q 0} {$q < 4} {incr q} {
