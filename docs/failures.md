@@ -124,7 +124,23 @@ The runs named here are `signoff sim` runs with the extracted core: osc on the w
 
 **Generator cells placed off their origin.** `move to` places the lower left corner of the selection, and the resistor's selection box starts at its contact heads, not at its outline, so the resistor first sat 0.46 and then 0.92 um away from where its terminals were wired, and its two ends stayed open in LVS. Fix: each generator cell is placed by the lower left corner of its own selection box, measured for each kind.
 
-**Node wiring of the present table.** With the starving devices and switches at the nodes, each node reaches five bands of large devices, and its strap and tracks through the band column give 84 fF of wiring per node with the two stages side by side, and 105 fF once their starving devices are interdigitated, most of it in the bands and 6 fF on the bus. With 84 fF the whole oscillator with the extracted core found 300 MHz at every corner, with 105 fF it reaches only 282 MHz at code 31 at ss_n40C_1v62 (osc). Not fixed: the coarse range must cover the drawn load, or the node wiring must shrink.
+**Node wiring of the present table.** With the starving devices and switches at the nodes, each node reaches five bands of large devices, and its strap and tracks through the band column give 84 fF of wiring per node with the two stages side by side, and 105 fF once their starving devices are interdigitated, most of it in the bands and 6 fF on the bus. With 84 fF the whole oscillator with the extracted core found 300 MHz at every corner, with 105 fF it reaches only 282 MHz at code 31 at ss_n40C_1v62 (osc). Cause: the three node straps of a slot were metal3 lines in a row of twelve on a 0.7 um pitch, run down through every band. In Magic test structures such a line costs 215 aF/um against 87 aF/um alone, and 82 aF for each metal2 track it crosses against 50 aF on metal4. Fix: the nodes run on metal4 3 um apart with the other straps between them, their drains are contacted in li, the starving devices have their drain in the middle, and the bands were reordered and packed closer. The nodes now carry 54.1 fF, and the core bench at the trial's currents runs 18% faster (signoff run on commit 41cd913). The whole oscillator has not been rerun.
+
+**No room for the NMOS line filter.** The corner left of quadrant 0 held the PMOS line filter and had only strips 13 um wide left, against a 20 by 20 um capacitor and 4,400 um of resistor for the NMOS line. Fix: the NMOS line's bypass went into a small block above the PMOS filter, whose bypass gates it shares, and its resistor and capacitor into the empty corner right of quadrant 0, joined to the rest through the icoarse and vnc rings.
+
+**Metal3 area at the node via stacks.** With the nodes on metal4, the metal3 under each via onto a node track was only the 0.38 um square pad of the via, under the 0.24 um2 minimum area (264 errors in Magic). Fix: a 0.7 um tall metal3 pad at each stack.
+
+**Odd nodes lighter on metal4.** With the node runs in one row, slot A's out run and slot B's home run are the same node and face each other, so the odd nodes lost part of their fringe to ground and came out 2.5 fF lighter than the even ones. Fix: `node_trim` lengthens stage B's home track in its last band, where only supply tracks run beside it, so the trim adds no coupling to another node.
+
+**Node drain strip left open.** A drain strip contacted only where its track crosses lost its contact when the track lay less than 0.25 um inside the diffusion edge, and LVS found 24 extra nets. Fix: the li contact goes as near the track as the diffusion allows, with metal1 from the contact to the track.
+
+**Reference band shorted to the supply.** With the strip tracks spread over wide diffusions, the vpd track of the coarse mirror quarter MNMC fell on the row of the vss track of the band beside it, which runs left through the column straps, and LVS found vpd and vss as one net. Fix: the reference bands keep the plain track pitch.
+
+**Rings moved into the filter corners.** A shorter column pulled the rings in with it, the NMOS line's resistor moved onto quadrant 1's bands and the filter corners no longer held their passives (DRC in both tools). Fix: the rings stay 118 um out from the centre whatever the height of the column.
+
+**Distance-4 couplings alternated.** Stage B's home track at the bottom of the park pull-up band faced stage B's latch-input gate track at the top of the latch switch band 0.8 um away, so n[k] and n[k+4] coupled 3.51 fF for an odd k and 3.06 fF for an even one. Fix: the latch switch band above the park pull-ups, which gives 3.076 and 3.079 fF.
+
+**Close islands made the two stages face each other.** With each stage's starving islands moved closer to its centre, the first island of stage B ended in a node drain strip next to a source strip of stage A's second island, so odd nodes coupled up to 0.46 fF to stage nets that even nodes did not see. Fix: every starving island has its drain in the middle and sources at both ends. The even and odd spacings in the core bench still alternate, by 0.07 degree at tt_27C_1v80 (signoff run on commit 41cd913), which is not fixed (see docs/layout.md).
 
 **Switching point not found closely enough.** With the larger stage, the pnoise bench's switching point from a 10 mV sweep left 12 nA in n1, over its 10 nA check (pnoise, tt_27C_1v80, commit 53fdbb9 before the fix). Fix: a second sweep of 0.1 mV steps round the first result, which leaves 0.4 nA.
 
