@@ -1,8 +1,8 @@
 """Pushing gain of the ring, in all and line by line.
 
-The frequency follows three gate lines: the filtered NMOS line (vnc, after
-the NMOS diode icoarse), the filtered PMOS line (vpc, after the PMOS diode
-vpd) and the fine line (ifine). A fractional change x_L of the current that line L sets moves the
+The frequency follows three gate lines: the NMOS line (icoarse), the
+filtered PMOS line (vpc, after the PMOS diode vpd) and the fine line
+(ifine). A fractional change x_L of the current that line L sets moves the
 frequency by
 
     d ln f = g_n x_n + g_p x_p + g_f x_f,

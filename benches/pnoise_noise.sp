@@ -24,7 +24,7 @@ hstage stage 0 vring1 1
 
 * The three gate lines in one fractional current, each weighted by its own
 * share of the pushing gain (wn + wp + wf = 1), gains set below
-emixn mix_n 0 xdut.xcore.vnc 0 1
+emixn mix_n 0 xdut.icoarse 0 1
 emixp mix_p mix_n xdut.xcore.vpc 0 1
 emixf mix mix_p xdut.ifine 0 1
 
@@ -49,7 +49,7 @@ print switch_i
 
 * The DC gains of the gate lines from iref turn their voltages into
 * fractional currents, the unit of the pushing gain.
-tf v(xdut.xcore.vnc) iref
+tf v(xdut.icoarse) iref
 set gain_n = "$&transfer_function"
 tf v(xdut.xcore.vpc) iref
 set gain_p = "$&transfer_function"

@@ -28,7 +28,7 @@ STEADY_NS = 40
 STEADY_START_NS = 12
 LINE_TOLERANCE = 0.01
 RING = [f"v(xdut.n{i})" for i in range(8)]
-LINES = ["v(xdut.xcore.vnc)", "v(xdut.xcore.vpc)", "v(xdut.ifine)"]
+LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)"]
 
 # The cleared start uses the lowest DAC currents, which charge the gate lines
 # slowest. The skewed start uses the highest loop and lowest latch current,

@@ -17,11 +17,6 @@
 + v(xdut.xcore.vpc10)=0 v(xdut.xcore.vpc11)=0 v(xdut.xcore.vpc12)=0 v(xdut.xcore.vpc13)=0
 + v(xdut.xcore.vpc14)=0 v(xdut.xcore.vpc15)=0 v(xdut.xcore.vpc16)=0 v(xdut.xcore.vpc17)=0
 + v(xdut.xcore.vpc18)=0 v(xdut.xcore.vpc19)=0
-+ v(xdut.xcore.vnc)=0 v(xdut.xcore.vnc1)=0 v(xdut.xcore.vnc2)=0 v(xdut.xcore.vnc3)=0
-+ v(xdut.xcore.vnc4)=0 v(xdut.xcore.vnc5)=0 v(xdut.xcore.vnc6)=0 v(xdut.xcore.vnc7)=0
-+ v(xdut.xcore.vnc8)=0 v(xdut.xcore.vnc9)=0 v(xdut.xcore.vnc10)=0 v(xdut.xcore.vnc11)=0
-+ v(xdut.xcore.vnc12)=0 v(xdut.xcore.vnc13)=0 v(xdut.xcore.vnc14)=0 v(xdut.xcore.vnc15)=0
-+ v(xdut.xcore.vnc16)=0 v(xdut.xcore.vnc17)=0 v(xdut.xcore.vnc18)=0 v(xdut.xcore.vnc19)=0
 + v(xdut.xcore.head0)=0 v(xdut.xcore.loopp0)=0
 + v(xdut.xcore.loopn0)=0 v(xdut.xcore.foot0)=0 v(xdut.xcore.latchp0)=0 v(xdut.xcore.latchn0)=0
 + v(xdut.xcore.head1)=0 v(xdut.xcore.loopp1)=0 v(xdut.xcore.loopn1)=0 v(xdut.xcore.foot1)=0
@@ -41,13 +36,13 @@
 .control
 save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdut.run) v(en)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7)
-+ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc) v(xdut.xcore.vnc)
++ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc)
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata WAVEFORM_FILE v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(xdut.run) v(en)
 + v(xdut.n0) v(xdut.n1) v(xdut.n2) v(xdut.n3) v(xdut.n4) v(xdut.n5) v(xdut.n6) v(xdut.n7)
-+ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc) v(xdut.xcore.vnc)
++ v(xdut.icoarse) v(xdut.ifine) v(xdut.xcore.vpc)
 .endc
 .end

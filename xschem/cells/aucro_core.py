@@ -26,18 +26,15 @@ LATCH_P = dict(W=2.25, L=0.15)
 # By the mirror ratios each loop NMOS may carry 4.1 times the DAC current
 # and each loop PMOS 10 times, less the switch drops. At a crossing the two
 # edges then carry 0.8 to 1.6 times each other's current over the corners.
-COARSE_DIODE = dict(W=7.3, L=1.5, nf=2, mult=1)
+COARSE_DIODE = dict(W=14.6, L=3.0, nf=2, mult=1)
 COARSE_MIRROR = dict(W=7.4, L=0.5, nf=2, mult=1)
 PMOS_DIODE = dict(W=14.0, L=0.15, nf=2, mult=1)
 FINE_DIODE = dict(W=1.0, L=1.0, nf=1, mult=8)
 
-# gate-line low-pass, 20 segments of about 100 kOhm and 1.9 pF on the PMOS
-# line, of about 200 kOhm and 0.8 pF on the NMOS line
+# PMOS gate-line low-pass, 20 segments of about 100 kOhm and 1.9 pF
 FILTER_SEGMENTS = 20
 SEGMENT_L = 110.0
 FILTER_CAP = dict(W=30.0, L=30.0, mult=1)
-NMOS_SEGMENT_L = 220.0
-NMOS_FILTER_CAP = dict(W=20.0, L=20.0, mult=1)
 
 # nodes that park high, a snapshot of the running mode
 PARK_HIGH = (1, 3, 4, 6)
@@ -60,7 +57,7 @@ def pfet(name, d, g, s, size, why):
 DEVICES = [
     # coarse references
     nfet("MNDC", "icoarse", "icoarse", "vss", COARSE_DIODE,
-         "coarse diode, long for low flicker, Vgs low enough for the DAC cascodes at ss"),
+         "coarse diode, 44 um2 for low flicker on the unfiltered NMOS line, Vgs low enough for the DAC cascodes at ss"),
     nfet("MNMC", "vpd", "icoarse", "vss", COARSE_MIRROR,
          "coarse mirror into the PMOS diode, 2.2 times the DAC current, 58 mV over Vdsat at ss"),
     pfet("MPDC", "vpd", "vpd", "vdd", PMOS_DIODE,
@@ -71,22 +68,14 @@ DEVICES = [
          "fine diode, each latch fine device mirrors all of it"),
 ]
 
-# Both starving gate lines are low-passed right at the starving gates, the
-# PMOS line from vpd to vpc and the NMOS line from icoarse to vnc, each into
-# a MIM capacitor to vss, so that a supply ramp leaves the lines low and the
-# stages strong. The NMOS line is fed by the DAC current alone, so its
-# capacitor is smaller and its resistor longer, for a line that charges in
-# about 15 ns at code 0 and a corner near 30 kHz. The NMOS mirror into the
-# PMOS diode stays on icoarse, so what it adds is filtered on vpc. Each
-# bypass is closed while run is low and for 35 to 99 ns after run rises, so
-# the line finishes charging and takes the kick of the starting ring before
-# the filter is left on its own. At ss and 1.62 V the NMOS line sits at 0.93
-# to 1.17 V, where an NMOS switch does not conduct and a PMOS switch with its
-# well on vdd hardly does, so the NMOS line's PMOS switch has its own well,
-# tied to icoarse: with no body effect it has 2 to 5 kOhm there.
+# The PMOS line is low-passed right at the starving gates. Its bypass is
+# closed while run is low and for 35 to 99 ns after run rises, so the
+# line finishes charging and takes the kick of the starting ring before the
+# filter is left on its own. The NMOS line is not filtered: at ss and 1.62 V
+# no kit switch conducts at its level (0.9 to 1.2 V), so a bypass could not
+# charge it.
 BYPASS_N = dict(W=4.0, L=0.15)
 BYPASS_P = dict(W=16.0, L=0.15)
-BYPASS_WELL_P = dict(W=96.0, L=0.15)
 HOLD_CAP = dict(W=6.0, L=6.0, mult=1)
 
 DEVICES += [
@@ -100,30 +89,21 @@ DEVICES += [
     nfet("MNHC", "bypassb", "bypass", "vss", dict(W=0.5, L=0.15), "bypass gate driver"),
 ]
 
+DEVICES += [resistor(f"RVPC{k}", "vpd" if k == 0 else f"vpc{k}",
+                     "vpc" if k == FILTER_SEGMENTS - 1 else f"vpc{k + 1}", SEGMENT_L,
+                     why="filter segment, about 100 kOhm")
+            for k in range(FILTER_SEGMENTS)]
+DEVICES += [
+    mim("CVPC", "vpc", "vss", **FILTER_CAP,
+        why="filter capacitor, to vss so that a supply ramp leaves the line low and the stages strong"),
+    nfet("MNBYVPC", "vpd", "bypass", "vpc", BYPASS_N, "filter bypass, for the line at ss"),
+    pfet("MPBYVPC", "vpd", "bypassb", "vpc", BYPASS_P, "filter bypass, for the line at ff"),
 
-def gate_line_filter(tag, line_in, line_out, segment_l, cap, bypass_p, well_p):
-    """Filter segments, capacitor, bypass and charge dummies from line_in to line_out."""
-    def half(size):
-        return dict(size, W=size["W"] / 2)
-
-    return [resistor(f"RV{tag}{k}", line_in if k == 0 else f"v{tag.lower()}{k}",
-                     line_out if k == FILTER_SEGMENTS - 1 else f"v{tag.lower()}{k + 1}", segment_l,
-                     why="filter segment")
-            for k in range(FILTER_SEGMENTS)] + [
-        mim(f"CV{tag}", line_out, "vss", **cap, why="filter capacitor"),
-        nfet(f"MNBYV{tag}", line_in, "bypass", line_out, BYPASS_N, "filter bypass, for the line at low levels"),
-        device(f"MPBYV{tag}", "pfet_01v8", line_in, "bypassb", line_out, well_p, bypass_p,
-               "filter bypass, for the line at high levels"),
-        # half-size dummies with their drain and source on the line take
-        # back the charge that the bypass leaves on it at release
-        nfet(f"MNDYV{tag}", line_out, "bypassb", line_out, half(BYPASS_N), "bypass charge dummy, half the bypass NMOS"),
-        device(f"MPDYV{tag}", "pfet_01v8", line_out, "bypass", line_out, well_p, half(bypass_p),
-               "bypass charge dummy, half the bypass PMOS"),
-    ]
-
-
-DEVICES += gate_line_filter("PC", "vpd", "vpc", SEGMENT_L, FILTER_CAP, BYPASS_P, "vdd")
-DEVICES += gate_line_filter("NC", "icoarse", "vnc", NMOS_SEGMENT_L, NMOS_FILTER_CAP, BYPASS_WELL_P, "icoarse")
+    # half-size dummies with their drain and source on the line take back
+    # the charge that the bypass leaves on it at release
+    nfet("MNDYVPC", "vpc", "bypassb", "vpc", dict(BYPASS_N, W=BYPASS_N["W"] / 2), "bypass charge dummy, half the bypass NMOS"),
+    pfet("MPDYVPC", "vpc", "bypass", "vpc", dict(BYPASS_P, W=BYPASS_P["W"] / 2), "bypass charge dummy, half the bypass PMOS"),
+]
 
 for i in range(8):
     node_in, node_out = f"n{i}", f"n{(i + 1) % 8}"
@@ -136,7 +116,7 @@ for i in range(8):
              "loop switch, wide for a small drop under the starving source"),
         pfet(f"MPS{i}", node_out, "vpc", f"loopp{i}", LOOP_P,
              "loop starving, 9.6 um2 for matching, short for headroom at ss"),
-        nfet(f"MNS{i}", node_out, "vnc", f"loopn{i}", LOOP_N,
+        nfet(f"MNS{i}", node_out, "icoarse", f"loopn{i}", LOOP_N,
              "loop starving, 7 um2 for matching"),
         nfet(f"MNI{i}", f"loopn{i}", node_in, f"foot{i}", SWITCH_N,
              "loop switch, sets the trip, 1.8 um2 for matching"),
@@ -151,7 +131,7 @@ for i in range(8):
              "latch switch, small for node load, its mismatch costs little"),
         pfet(f"MPLC{i}", node_out, "vpc", f"latchp{i}", TRACK_P,
              "latch starving, 0.24 of the loop PMOS, so alpha tracks coarse"),
-        nfet(f"MNLC{i}", node_out, "vnc", f"latchn{i}", TRACK_N,
+        nfet(f"MNLC{i}", node_out, "icoarse", f"latchn{i}", TRACK_N,
              "latch starving, 0.2 of the loop NMOS, so alpha tracks coarse"),
         nfet(f"MNLF{i}", node_out, "ifine", f"latchn{i}", FINE_N,
              "latch starving, fine share, as wide as MNDF for steps of about 0.13%"),
