@@ -24,7 +24,7 @@ INITIAL_TOLERANCE_V = 0.01
 # Every period from 50 ns after en is held against a run of the same codes
 # that began with the bias at its operating point.
 FREQUENCY_FROM_NS = 50
-STEADY_NS = 40
+STEADY_NS = 50
 STEADY_START_NS = 12
 LINE_TOLERANCE = 0.01
 RING = [f"v(xdut.n{i})" for i in range(8)]
@@ -32,7 +32,7 @@ LINES = ["v(xdut.icoarse)", "v(xdut.xcore.vpc)", "v(xdut.ifine)"]
 
 # The cleared start uses the lowest DAC currents, which charge the gate lines
 # slowest. The skewed start uses the highest loop and lowest latch current,
-# where the static latched pattern is held hardest. Code 0 runs near 130 MHz
+# where the static latched pattern is held hardest. Code 0 runs near 115 MHz
 # at the slow corner, so the runs leave room for five settled periods.
 CLEARED = dict(coarse=0, fine=0)
 SKEWED = dict(coarse=31, fine=0)

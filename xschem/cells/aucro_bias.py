@@ -37,7 +37,7 @@ DEVICES = [
     # The gate caps go to vss, so that a supply ramp leaves the gates low and
     # the diodes start hard. Tied to vdd they follow the ramp and only the
     # sinks can pull them back.
-    mim("CF", "vbp", "vss", W=30.0, L=30.0, mult=2, why="filter capacitor, 3.7 pF"),
+    mim("CF", "vbp", "vss", W=30.0, L=30.0, why="filter capacitor, 1.9 pF"),
     mim("CK", "vbpc", "vss", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
 
     # The filter stays bypassed until the second timer runs out, some 30 ns

@@ -26,7 +26,7 @@ LATCH_P = dict(W=2.25, L=0.15)
 # By the mirror ratios each loop NMOS may carry 4.1 times the DAC current
 # and each loop PMOS 10 times, less the switch drops. At a crossing the two
 # edges then carry 0.8 to 1.6 times each other's current over the corners.
-COARSE_DIODE = dict(W=14.6, L=3.0, nf=2, mult=1)
+COARSE_DIODE = dict(W=13.0, L=3.0, nf=2, mult=1)
 COARSE_MIRROR = dict(W=7.4, L=0.5, nf=2, mult=1)
 PMOS_DIODE = dict(W=14.0, L=0.15, nf=2, mult=1)
 FINE_DIODE = dict(W=1.0, L=1.0, nf=1, mult=8)
@@ -57,7 +57,7 @@ def pfet(name, d, g, s, size, why):
 DEVICES = [
     # coarse references
     nfet("MNDC", "icoarse", "icoarse", "vss", COARSE_DIODE,
-         "coarse diode, 44 um2 for low flicker on the unfiltered NMOS line, Vgs low enough for the DAC cascodes at ss"),
+         "coarse diode, 39 um2 for low flicker on the unfiltered NMOS line, Vgs of the former 7.3/1.5 within 20 mV"),
     nfet("MNMC", "vpd", "icoarse", "vss", COARSE_MIRROR,
          "coarse mirror into the PMOS diode, 2.2 times the DAC current, 58 mV over Vdsat at ss"),
     pfet("MPDC", "vpd", "vpd", "vdd", PMOS_DIODE,

@@ -44,6 +44,20 @@ Each entry is a failure met while building AUCRO, with its cause and the fix. Th
 
 **Shared noise from the unfiltered coarse diode.** With the NMOS gate line unfiltered, the core coarse diode (3.4/0.5, 1.7 um2) gave 92% of the shared noise at 1 MHz, 96% of it flicker, so the shared term was -97.4 dBc/Hz and the estimate -94.7 dBc/Hz (pnoise, tt_27C_1v80). Fix: the diode is 7.3/1.5 (11 um2), sized for the same Vgs, which gives -100.7 dBc/Hz shared and -96.1 dBc/Hz in all (pnoise, tt_27C_1v80). The longer diode tracks the loop NMOS less well over the code, so the coarse step near 300 MHz grew from 2.7 to 3.1% at tt and from 3.3 to 4.0% at ff (fine).
 
+**NMOS line filter without a clean release.** To bring the shared term back under the row, the NMOS line got the same low-pass as the PMOS line (icoarse to vnc at the starving gates). At ss_n40C_1v62 and 1.62 V the line sits at 0.9 to 1.2 V, so its bypass was a PMOS in its own well tied to icoarse. The noise figures were good, -98.6, -108.6 and -100.0 dBc/Hz at tt, ss and ff with the shared term at -109.5 dBc/Hz at tt (pnoise on commit 54d4eff), but no bypass released cleanly at every corner (startup, all on the schematic of commit 54d4eff and copies of it):
+
+| Bypass | ss_n40C_1v62 | tt_27C_1v80 | ff_85C_1v98 |
+|---|---|---|---|
+| 24/0.15, 30 x 30 um capacitor, 2 MOhm | no settled ring in 90 ns | 0.70% | 0.90% |
+| 96/0.15, 20 x 20 um capacitor, 4 MOhm | 1.01% | not run | not run |
+| the same and a second bypass of 16/0.15 released 10 to 20 ns later | 0.67% | ring out of order after release | no settled line |
+| 24/0.15, 20 x 20 um capacitor, 4 MOhm | no settled ring | 0.83% | 1.66% |
+| 48/0.15 and a second bypass of 16/0.15 | 5.3% | no settled line | 5.7% |
+
+A wide bypass moves the line by its channel charge and, through the gate-to-well capacitance, kicks icoarse itself (40 mV at tt with 96 um), and a narrow one cannot charge the line at ss. One millivolt on the line moves the ring by about 0.35%, since the NMOS line carries 0.78 of the pushing gain at a gm/I near 7 per volt. In a study copy a slow gate ramp left the line on an icoarse that the ramp itself had pushed up. Fix: the NMOS line is unfiltered again, and its shared noise is cut at its source instead, with a coarse diode of 3.5 times the area (13/3, whose Vgs stays within 20 mV of the former 7.3/1.5, while 14.6/3 sat 22 to 30 mV lower and slowed code 0). A bias filter capacitor twice as large took the shared term further, to -100.5 dBc/Hz and l1m_dbc to -96.1 dBc/Hz at tt_27C_1v80 with the 14.6/3 diode (pnoise on commit 2785e71), but it raised the startup frequency error to 1.49% at tt and 1.59% at ff (startup, same commit), so it stayed at 1.9 pF.
+
+**Switches that set the top frequency at ss.** With the extracted core of the first drawing (105 fF of wiring per node), coarse code 31 gave only 254 MHz at ss_n40C_1v62, against 365 MHz on the schematic (tuning on commit cc9dcb6 with the core's layout key). At code 31 both gate lines are near the rails and the switches set the current. On the schematic with 60 fF per node to ground in place of the wiring, starving devices 1.5 times wider gave 284.2 against 284.3 MHz and loop and run switches 1.5 times wider 311.8 MHz. With 90 fF, switches two to three times wider gave 289.3 MHz alone, 331.0 MHz with starving devices 1.5 times wider and 349.1 MHz with them twice as wide, and a milder set (switches 1.5 to 2 times, starving 1.5 times) drew 2.82 mA at tt (tuning and osc on study copies of commit 54d4eff). The drawing was made leaner instead (54 fF per node), which gave 302 MHz at ss code 31 with the switches unchanged (tuning with the layout of commit 41cd913). Not fixed: range_high at ss_n40C_1v62 needs wider switches, and the layout must grow sideways for them so that the node wiring does not grow with the bands.
+
 ## Buffers
 
 The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), which drives one buffer from two mirrored ramps behind 3 kOhm at 2 V/ns at tt_27C_1v80, and from osc runs as named.
@@ -150,4 +164,4 @@ The runs named here are `signoff sim` runs with the extracted core: osc on the w
 
 **Planted fault too close to its limit.** The coarse diode drawn as two copies, the planted fault of the first cut moved to the new table, still let the ring reach 293.1 MHz at code 31 at tt_27C_1v80, 0.3% under the function row, so its catch rested on a hair (osc on a patched copy of commit 53fdbb9). The PMOS diode drawn at the loop PMOS width moves frequency less (296.8 MHz at code 30) but the duty error to 3.8%, so the fault is now that slip, aimed at the duty row.
 
-**Shared noise path weighted wrongly.** The pnoise bench turns the noise of the two starving gate lines into a fractional current with equal weights and multiplies it by one pushing gain. Modulating iref by 0.1% at 1 MHz gave 57.3 ppm of frequency modulation against the 33.0 ppm that this model predicts (`make modulation` on commit ddfb9b5, tt_27C_1v80), so the shared term reads about 4.8 dB low. Cause: at 1 MHz the PMOS line is filtered in the core and in the bias while the NMOS line is filtered in the bias alone, and the NMOS side carries most of the pushing, so the equal weights take half of the wrong line. Not fixed yet: the bench must measure a pushing gain for each line and weight each line's noise by it.
+**Shared noise path weighted wrongly.** The pnoise bench turns the noise of the two starving gate lines into a fractional current with equal weights and multiplies it by one pushing gain. Modulating iref by 0.1% at 1 MHz gave 57.3 ppm of frequency modulation against the 33.0 ppm that this model predicts (`make modulation` on commit ddfb9b5, tt_27C_1v80), so the shared term reads about 4.8 dB low. Cause: at 1 MHz the PMOS line is filtered in the core and in the bias while the NMOS line is filtered in the bias alone, and the NMOS side carries most of the pushing, so the equal weights take half of the wrong line. Fix: the bench pushes each line alone, drawing 1% of its current from the PMOS diode or the fine diode, takes the NMOS line's gain as what is left of the gain from iref, and weights each line's noise by its share. On the same core the gains came out 0.513, 0.154 and -0.009 (NMOS, PMOS, fine) of 0.658, the model then predicts 50.8 ppm against the 57.3 ppm measured (ratio 1.13, `make modulation` with the benches of commit 54d4eff on the core of commit cc9dcb6), and the shared term at tt_27C_1v80 read -97.7 dBc/Hz and l1m_dbc -94.9 dBc/Hz, over the row (pnoise, the same tree). The remaining 13% is not explained yet.
