@@ -42,17 +42,17 @@ set bands [list \
     [list ntap] \
     [list ptap] \
     [list nfet 1.5 0.3 9.0 [at $c_a 0.88] {{{vss latchn_A} lin_A} {{vss latchn_B} lin_B}}] \
-    [list nfet 3.5 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{loopn_A out_A loopn_A} vnc}
-        {{loopn_B out_B loopn_B} vnc} {{loopn_A out_A loopn_A} vnc} {{loopn_B out_B loopn_B} vnc}}] \
-    [list beside nfet 1.825 1.5 4.5 -30.0 {{{vss icoarse} icoarse}}] \
+    [list nfet 3.5 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{loopn_A out_A loopn_A} icoarse}
+        {{loopn_B out_B loopn_B} icoarse} {{loopn_A out_A loopn_A} icoarse} {{loopn_B out_B loopn_B} icoarse}}] \
+    [list beside nfet 1.825 3.0 8.0 -28.5 {{{vss icoarse vss} icoarse}}] \
     [list nfet 6.0 0.15 4.5 [at $c_a 1.17] {{{foot_A loopn_A foot_A} home_A} {{vss vss vss} -}
         {{foot_B loopn_B foot_B} home_B}}] \
     [list ptap] \
     [list nfet 2.0 1.0 [split_islands 6.5] [at [expr {$c_a - 6.5}] 2.87] {{{latchn_A home_A latchn_A} ifine}
         {{latchn_B home_B latchn_B} ifine} {{latchn_A home_A latchn_A} ifine} {{latchn_B home_B latchn_B} ifine}}] \
     [list beside nfet 1.0 1.0 4.5 -30.0 {{{vss ifine vss} ifine}}] \
-    [list nfet 0.7 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{latchn_A home_A latchn_A} vnc}
-        {{latchn_B home_B latchn_B} vnc} {{latchn_A home_A latchn_A} vnc} {{latchn_B home_B latchn_B} vnc}}] \
+    [list nfet 0.7 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{latchn_A home_A latchn_A} icoarse}
+        {{latchn_B home_B latchn_B} icoarse} {{latchn_A home_A latchn_A} icoarse} {{latchn_B home_B latchn_B} icoarse}}] \
     [list beside nfet 1.85 0.5 4.5 -30.0 {{{vss vpd} icoarse}}] \
     [list nfet 0.42 0.15 9.0 [at $c_a 0.73] {{{vss home_A} parkn_A} {{vss home_B} parkn_B}}] \
     [list ptap] \
@@ -95,21 +95,21 @@ set stage_middle 4.75
 set node_pins {home 0.9 out 1.6 lin 4.4}
 set node_runs {home 3.25 lin 6.25 out 9.25}
 set slot_straps {parkp 1.4 latchp 2.1 loopp 2.1 loopn 2.1 parkn 2.1 latchn 4.4 head 5.1 foot 7.4 vss 8.1}
-set column_straps {vss -24.2 vdd -23.5 icoarse -22.8 ifine -22.1 vpd -21.4 vpc -20.7 run -20.0 runb -19.3
-    vnc -18.6}
+set column_straps {vss -24.2 vdd -23.5 icoarse -22.8 ifine -22.1 vpd -21.4 vpc -20.7 run -20.0 runb -19.3}
 
 # Strip tracks of a band are at least this far apart: 0.7 um in the
 # quadrants, where the ring nodes have tracks, and 0.5 um in the filter
-# blocks.
+# block.
 set track_step 0.5
 set node_track_step 0.7
 
-# The rings start no higher than this below the bands, to leave the two
-# filter corners room for their resistors and capacitors.
-set ring_floor -118.5
+# The rings are stacked up from here unless the column ends lower. At this
+# height the innermost one crosses the column's last n tap, and all of them
+# clear the filter resistor in the corner.
+set ring_floor -117.5
 
 # met4 rings, outermost first: name and width
-set rails {vss 1.2 vdd 1.2 icoarse 0.6 ifine 0.6 vpc 0.6 vpd 0.6 run 0.6 runb 0.6 vnc 0.6}
+set rails {vss 1.2 vdd 1.2 icoarse 0.6 ifine 0.6 vpc 0.6 vpd 0.6 run 0.6 runb 0.6}
 
 # node bus in the hole: track offsets from the hole edge
 set track_pitch 0.5
@@ -273,7 +273,7 @@ proc island {kind x y w l nets gate m1lo gy {drains {}}} {
 # run over the diffusion on met2, the gate track above the poly bar.
 proc band {spec x0 ytop straps} {
     global sd stage_centre stage_trim node_trim trimmed band_number last_band track_step
-    lassign $spec kind w l pitch first islands rail
+    lassign $spec kind w l pitch first islands
     if {$kind eq "ntap" || $kind eq "ptap"} {
         return [tapband $kind $x0 $ytop $straps [lindex $spec 1] [lindex $spec 2]]
     }
@@ -295,7 +295,7 @@ proc band {spec x0 ytop straps} {
     set first_stage [concat [lsearch -all -inline $first_stage home_*] [lsearch -all -inline -not $first_stage home_*]]
     set second_stage {}
     foreach n $first_stage { set second_stage [linsert $second_stage 0 [string range $n 0 end-1]B] }
-    if {$rail eq ""} { set rail [expr {$kind eq "nfet" ? "vss" : "vdd"}] }
+    set rail [expr {$kind eq "nfet" ? "vss" : "vdd"}]
     if {$rail ni $shared} { lappend shared $rail }
     set nets [concat $first_stage $shared $second_stage]
     set ntr [llength $nets]
@@ -707,17 +707,9 @@ proc strap {net x ytop rail_y parkvar} {
 }
 
 # ---------------------------------------------------------------------------
-# Gate-line filters. The bypass devices of both lines sit with the bypass
-# hold-off in the empty corner left of quadrant 0's bands, the PMOS line's
-# resistor and capacitors beside them. The NMOS line's resistor and
-# capacitor take the empty corner right of quadrant 0's bands.
-
-# an island of n fingers whose strips alternate between nets a and b
-proc fingers {a b n} {
-    set nets {}
-    for {set i 0} {$i <= $n} {incr i} { lappend nets [expr {$i % 2 ? $b : $a}] }
-    return $nets
-}
+# PMOS gate-line filter, in the empty corner left of quadrant 0's bands:
+# the bypass and the hold-off in a few small bands, the resistor and
+# capacitors beside them
 
 set filter_bands [list \
     [list pfet 0.42 8.0 9.0 -62.0 {{{vdd hold} runb}}] \
@@ -730,22 +722,10 @@ set filter_bands [list \
     [list ptap] \
 ]
 
-# The NMOS line's PMOS bypass and its dummy have their body on icoarse, so
-# they get their own well, tap and end dummies on icoarse.
-set line_bands [list \
-    [list pfet 4.0 0.15 12.0 -62.0 [list [list [fingers vnc icoarse 24] bypassb] \
-        [list [fingers vnc vnc 12] bypass]] icoarse] \
-    [list ntap icoarse] \
-    [list ptap] \
-    [list nfet 2.0 0.15 4.0 -62.0 {{{vnc icoarse vnc} bypass} {{vnc vnc} bypassb}}] \
-]
-
 # local straps, left to right; the ring nets leave upwards to their rings,
 # the leftmost lowest so that no strap crosses another net's wire
 set filter_straps {vss -40.0 vdd -39.3 vpc -38.6 vpd -37.9 runb -37.2 hold -36.5 bypass -35.8 bypassb -35.1}
 set filter_exit {vss -36.0 vdd -35.3 vpc -34.6 vpd -33.9 runb -33.2}
-set line_straps {vss -39.3 icoarse -38.6 vnc -37.9 bypass -35.8 bypassb -35.1}
-set line_exit {vss -22.0 icoarse -21.3 vnc -20.6}
 
 # a generator cell with its origin at x y; llx lly is the lower left corner
 # of the cell about its origin, which "move to" places
@@ -778,7 +758,7 @@ proc filter_rows {specs y well_left well_right straps} {
     return $y
 }
 
-# met3 straps of a filter block, each from its lowest track to its highest
+# met3 straps of the filter block, each from its lowest track to its highest
 # track or its exit, and the exits to the rings
 proc filter_straps {straps exits reach} {
     global track_top track_bottom rail_centers
@@ -808,26 +788,17 @@ proc res_end {x y} {
 }
 
 proc filter_block {} {
-    global filter_bands filter_straps filter_exit line_bands line_straps line_exit
+    global filter_bands filter_straps filter_exit
     global rail_centers device_left device_right shared_left
     global track_top track_bottom
     set saved [list $device_left $device_right $shared_left]
 
-    # PMOS line bypass and the hold-off
+    # bypass and the hold-off
     array unset track_top
     array unset track_bottom
     set device_left -66.0; set device_right -34.6; set shared_left -66.0
     filter_rows $filter_bands -38.0 -66.4 -34.2 $filter_straps
     filter_straps $filter_straps $filter_exit {vss -72.0 vpd -102.67 hold -63.5}
-    set bypass_top [list bypass $track_top(bypass) bypassb $track_top(bypassb)]
-
-    # NMOS line bypass above it, in its own well at icoarse; its gate straps
-    # go on down to those of the PMOS line bypass
-    array unset track_top
-    array unset track_bottom
-    set device_left -66.0; set device_right -41.0; set shared_left -66.0
-    filter_rows $line_bands -20.5 -66.4 -40.6 $line_straps
-    filter_straps $line_straps $line_exit $bypass_top
     lassign $saved device_left device_right shared_left
 
     # capacitors and the resistor chain, drawn by the PDK generators
@@ -858,36 +829,6 @@ proc filter_block {} {
     via3 $xr -102.67
 }
 
-# NMOS line: twenty 220 um segments as one serpentine of sixty-four 68.75 um
-# legs, and its capacitor, right of quadrant 0's bands and just above the
-# rings
-proc line_passives {} {
-    global rail_centers
-    set base [expr {[dict get $rail_centers vnc] + 0.3}]
-    set yr [expr {$base + 37.5}]
-    set yc [expr {$yr - 16.0}]
-    gencell_at line_res sky130_fd_pr__res_high_po_0p35 50.0 $yr -26.32 -34.375 l 68.75 w 0.35 nx 64 snake 1 guard 0
-    gencell_at line_cap sky130_fd_pr__cap_mim_m3_1 92.0 $yc -10.93 -10.2 w 20 l 20
-
-    # resistor ends straight down to the icoarse and vnc rings
-    foreach {x net} {23.855 icoarse 76.145 vnc} {
-        set y [expr {$yr - 33.295}]
-        res_end $x $y
-        set yring [dict get $rail_centers $net]
-        vw m3 $x [expr {$yring - 0.19}] [expr {$y + 0.185}] 0.37
-        via3 $x $yring
-    }
-
-    # Capacitor top plate up and across on met4 into the vnc ring, the
-    # innermost, and the bottom plate on met3 under the rings to vss.
-    set xr [expr {-[dict get $rail_centers vnc]}]
-    vw m4 91.0 [expr {$yc + 7.0}] [expr {$yc + 14.0}] 1.0
-    hw m4 91.0 $xr [expr {$yc + 13.5}] 1.0
-    set xr [expr {-[dict get $rail_centers vss]}]
-    hw m3 102.0 $xr $yc 1.0
-    via3 $xr $yc
-}
-
 # ---------------------------------------------------------------------------
 # the core
 
@@ -907,7 +848,6 @@ for {set q 0} {$q < 4} {incr q} {
 }
 set q 0
 filter_block
-line_passives
 
 # spokes from the inner shield to a substrate tap at the centre
 for {set q 0} {$q < 4} {incr q} {
