@@ -136,7 +136,7 @@ The runs named here are `signoff sim` runs with the extracted core: osc on the w
 
 **Reference band shorted to the supply.** With the strip tracks spread over wide diffusions, the vpd track of the coarse mirror quarter MNMC fell on the row of the vss track of the band beside it, which runs left through the column straps, and LVS found vpd and vss as one net. Fix: the reference bands keep the plain track pitch.
 
-**Rings moved into the filter corners.** A shorter column pulled the rings in with it, the NMOS line's resistor moved onto quadrant 1's bands and the filter corners no longer held their passives (DRC in both tools). Fix: the rings stay 118 um out from the centre whatever the height of the column.
+**Rings moved into the filter corners.** A shorter column pulled the rings in with it, the NMOS line's resistor moved onto quadrant 1's bands and the filter corners no longer held their passives (DRC in both tools). Fix: the rings stay at a fixed distance from the centre whatever the height of the column (118 um then, 117 um since the vnc ring was removed with the NMOS line filter).
 
 **Distance-4 couplings alternated.** Stage B's home track at the bottom of the park pull-up band faced stage B's latch-input gate track at the top of the latch switch band 0.8 um away, so n[k] and n[k+4] coupled 3.51 fF for an odd k and 3.06 fF for an even one. Fix: the latch switch band above the park pull-ups, which gives 3.076 and 3.079 fF.
 

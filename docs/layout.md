@@ -1,6 +1,6 @@
 # Drawn core
 
-The ring core `aucro_core` (loop stages, latches, starving and switch devices, their mirror references, the park devices and both gate-line filters) is drawn by `layout/aucro_core.tcl`, a Magic script of about nine hundred and fifty lines. Only the filters' capacitors and resistors come from the PDK's Magic generators. `make layout` runs it and writes `build/gds/aucro_core.gds`. The core is 236.0 um square (55,696 um2). Apart from the filters it has four-fold rotational symmetry: quadrant q holds stages 2q and 2q+1 with their latch halves and park devices, and the script draws quadrant 0 and rotates the same procedure by 90, 180 and 270 degrees for the others.
+The ring core `aucro_core` (loop stages, latches, starving and switch devices, their mirror references, the park devices and the PMOS gate-line filter) is drawn by `layout/aucro_core.tcl`, a Magic script of about nine hundred lines. Only the filter's capacitors and resistor come from the PDK's Magic generators. `make layout` runs it and writes `build/gds/aucro_core.gds`. The core is 234.0 um square (54,756 um2). Apart from the filter it has four-fold rotational symmetry: quadrant q holds stages 2q and 2q+1 with their latch halves and park devices, and the script draws quadrant 0 and rotates the same procedure by 90, 180 and 270 degrees for the others.
 
 ![Drawn core](aucro_core.png)
 
@@ -26,7 +26,7 @@ Every stage has its switches at the rails and its starving devices at the nodes,
 | 12 | run switches MNW, two islands per stage | |
 | 13 | run switches MPW, two islands per stage | |
 
-The order puts the bands that only the out and latch-input nodes need (MNL, MNS) at the top of the NMOS half, so those nodes stop early, and the references sit beside the bands they mirror into instead of in the column. N taps and p taps between the groups keep every device within 15 um of a tap, and the tap above band 4 reaches left to MPDC. Nine metal4 rings (vss, vdd, icoarse, ifine, vpc, vpd, run, runb, vnc) run round the outside. The column would end about 9 um short of them, but the rings are kept 118 um out, so that both filter corners have room for their passives.
+The order puts the bands that only the out and latch-input nodes need (MNL, MNS) at the top of the NMOS half, so those nodes stop early, and the references sit beside the bands they mirror into instead of in the column. N taps and p taps between the groups keep every device within 15 um of a tap, and the tap above band 4 reaches left to MPDC. Eight metal4 rings (vss, vdd, icoarse, ifine, vpc, vpd, run, runb) run round the outside, 117 um out from the centre, just below the band column, so the innermost ring crosses the column's last n tap. Each ring net reaches the bands of a quadrant through its own metal3 column strap left of the bands. The column sets the size of the core. The filter takes one corner and the other three are empty, so the core can only shrink with a shorter column.
 
 Every strip net of a band runs on its own metal2 track over the band, every gate net on its own track above it. The strip tracks are at least 0.7 um apart in the quadrants and spread out to 1.2 um over a wide diffusion. The home node takes the outermost strip track of its band, away from the supply track in the middle.
 
@@ -42,20 +42,20 @@ The node devices are laid out for the node too. Each starving device has its dra
 
 ## Matching
 
-The starving devices of the two stages of a quadrant are interdigitated in each band, A B A B, with the fingers of each stage split into two islands 11 to 13 um apart, symmetric about the stage centre, and every band ends in a dummy finger tied to its rail. Because each island has source strips at both ends, the closely spaced islands of the two stages face each other with internal nets only. The switches of the two stages sit side by side with a dummy island of the same fingers between them. A stage track is drawn symmetric about its stage's centre, so that the other stage's wires cross it equally often on both sides. The mirror references are split into four quarters, one per quadrant, beside the bands they mirror into.
+The starving devices of the two stages of a quadrant are interdigitated in each band, A B A B, with the fingers of each stage split into two islands 11 to 13 um apart, symmetric about the stage centre, and every band ends in a dummy finger tied to its rail. Because each island has source strips at both ends, the closely spaced islands of the two stages face each other with internal nets only. The switches of the two stages sit side by side with a dummy island of the same fingers between them. A stage track is drawn symmetric about its stage's centre, so that the other stage's wires cross it equally often on both sides. The mirror references are split into four quarters, one per quadrant, beside the bands they mirror into. A quarter of the coarse diode MNDC is two fingers of 1.825/3 with the drain in the middle and a dummy of the same length at each end, so it fits the rows of the loop NMOS band beside it and the bands below keep their places.
 
 The two stages still sit in slightly different surroundings, so the script adds a dummy length of track to the lighter net of each pair (`stage_trim`, tuned on the present table). The odd nodes come out lighter, because the same node faces itself between slot A's out run and slot B's home run, and `node_trim` lengthens the home track of stage B in its last band, where only supply tracks run beside it. After the trim:
 
 | Net | Stage A (fF) | Stage B (fF) |
 |---|---|---|
-| loopn | 10.483 | 10.507 |
+| loopn | 10.482 | 10.507 |
 | loopp | 21.758 | 21.750 |
 | head | 41.556 | 41.574 |
-| foot | 22.053 | 22.036 |
-| latchn | 16.140 | 16.160 |
+| foot | 22.053 | 22.035 |
+| latchn | 16.139 | 16.160 |
 | latchp | 9.085 | 9.081 |
 
-The trims must be retuned whenever a band or a strap changes. The figures come from the extracted netlist of the signoff run below, summed over the capacitors of each net.
+The trims must be retuned whenever a band or a strap changes. The figures come from the extracted netlist of the signoff run on commit 921de08, summed over the capacitors of each net. The table gives quadrant 0, and the other quadrants agree with it within 0.001 fF.
 
 ## Node bus
 
@@ -70,13 +70,13 @@ The track changes are metal3 bridges at the same places in every slot. With the 
 
 ## Node capacitance
 
-The extracted wiring capacitance (ground and coupling together) of the eight nodes:
+The extracted wiring capacitance (ground and coupling together) of the eight nodes, from the signoff run on commit 921de08:
 
 | Node | n0 | n1 | n2 | n3 | n4 | n5 | n6 | n7 |
 |---|---|---|---|---|---|---|---|---|
 | C (fF) | 54.083 | 54.089 | 54.083 | 54.089 | 54.083 | 54.089 | 54.083 | 54.089 |
 
-The spread is 0.012% of the mean against the 0.5% that the design asks for. `python3 tools/node_caps.py` prints this table from `build/extracted/aucro_core.spice` and exits non-zero when the spread is over 0.5%. The node-to-node couplings by distance, for pairs that start on an even and on an odd node:
+The spread is 0.011% of the mean (54.086 fF) against the 0.5% that the design asks for. `python3 tools/node_caps.py` prints this table from `build/extracted/aucro_core.spice` and exits non-zero when the spread is over 0.5%. The node-to-node couplings by distance, for pairs that start on an even and on an odd node:
 
 | Pair | n[k], n[k+1] | n[k], n[k+2] | n[k], n[k+3] | n[k], n[k+4] |
 |---|---|---|---|---|
@@ -85,28 +85,26 @@ The spread is 0.012% of the mean against the 0.5% that the design asks for. `pyt
 
 The distance-4 pairs couple most, through the home and latch-input runs 3 um apart. Of the 54 fF, about 22 fF go to the supplies and the bus shields, 14 fF to the source nets of the node's own starving devices, mostly through their drain and source strips, 8 fF to the other nodes and 3 to 5 fF to the gate lines.
 
-## Gate-line filters
+## Gate-line filter
 
-The filters are drawn once, outside the quadrants. The PMOS line filter sits in the empty corner left of quadrant 0's bands: the 30 by 30 um MIM capacitor of the vpc line, the 6 by 6 um hold-off capacitor, the twenty 110 um segments of res_high_po as one serpentine of eighty 27.5 um legs (LVS merges series segments), and the bypass, its charge dummies and the hold-off inverters in a few small bands. Its ring nets leave it upwards and run left to the rings on metal3, the leftmost lowest, so that no wire crosses another net.
-
-The NMOS line's bypass and its charge dummies are drawn in the same style in a second small block just above, because they share the bypass gates. Its PMOS bypass (96/0.15) and dummy (48/0.15) have their body on icoarse, so they sit in their own n well with an icoarse tap and icoarse end dummies, 1.4 um from quadrant 3's wells. Their gate straps go straight down to those of the PMOS line bypass, and vss, icoarse and vnc leave to the rings on metal3 the same way. The twenty 220 um resistor segments (one serpentine of sixty-four 68.75 um legs) and the 20 by 20 um MIM capacitor of the vnc line fill the empty corner right of quadrant 0's bands. The resistor ends drop straight onto the icoarse and vnc rings, the capacitor's top plate reaches the vnc ring on metal4 (vnc is the innermost ring) and its bottom plate runs under the rings to vss on metal3. The vnc ring feeds a column strap in every quadrant, the same way as the other gate lines.
+Only the PMOS gate line (vpc) is filtered. The NMOS starving gates (MNS, MNLC) sit on icoarse itself, like the coarse references. The filter is drawn once, outside the quadrants, in the empty corner left of quadrant 0's bands: the 30 by 30 um MIM capacitor of the vpc line, the 6 by 6 um hold-off capacitor, the twenty 110 um segments of res_high_po as one serpentine of eighty 27.5 um legs (LVS merges series segments), and the bypass, its charge dummies and the hold-off inverters in a few small bands. Its ring nets leave it upwards and run left to the rings on metal3, the leftmost lowest, so that no wire crosses another net. The lower edge of the resistor is 4.45 um above the innermost ring.
 
 ## Checks
 
-`signoff run signoff/aucro_core.toml` checks the drawn core on its own: DRC in KLayout and Magic, LVS with netgen, and the core row (core.spacing_err_deg at most 2 degrees) on the extracted netlist. The core bench (`benches/core.sp`) instantiates the core alone, feeds icoarse and ifine from host current sources with 10 Meg and 100 fF at fixed currents for each corner, loads every node with its two buffers into flip-flop clock pins, starts from the park snapshot and measures the spacing where each buffer's input pair crosses. The planted layout fault `stub_layer` draws the bus stubs on metal2, which shorts every node to the shields and to the tracks that it crosses, and LVS catches it.
+`signoff run signoff/aucro_core.toml` checks the drawn core on its own: DRC in KLayout and Magic, LVS with netgen, and the core row (core.spacing_err_deg at most 2 degrees) on the extracted netlist. The core bench (`benches/core.sp`) instantiates the core alone, feeds icoarse and ifine from host current sources with 10 Meg and 100 fF at fixed currents for each corner, loads every node with its two buffers into flip-flop clock pins, starts from the park snapshot and measures the spacing where each buffer's input pair crosses. The planted layout fault `stub_layer` draws the bus stubs on metal2, which shorts every node to the shields and to the tracks that it crosses, and LVS catches it. Its report names the node ports first, because their labels sit on the metal3 of the home stubs, which is then missing.
 
 `make png` redraws the pictures in docs with KLayout, and `make core-signoff` builds the layout and runs the core configuration.
 
 ## Results
 
-`signoff run signoff/aucro_core.toml` on commit 41cd913 ends SIGNOFF OPEN. DRC (KLayout and Magic) finds no error, LVS matches 165 devices and 14 ports, and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff judges the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers. The frequency is the core bench's own figure at the bench's fixed currents:
+`signoff run signoff/aucro_core.toml` on commit 921de08 ends SIGNOFF OPEN. DRC (KLayout and Magic) finds no error, LVS matches 140 devices and 14 ports, and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff judges the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers. The frequency is the core bench's own figure at the bench's fixed currents:
 
 | Corner | icoarse (uA) | ifine (uA) | f (MHz) | core.spacing_err_deg |
 |---|---|---|---|---|
-| tt_27C_1v80 | 180.90 | 16.384 | 322.2 | 0.069 |
-| ss_n40C_1v62 | 227.25 | 15.953 | 306.0 | 0.034 |
-| ff_85C_1v98 | 148.81 | 16.676 | 320.2 | 0.049 |
+| tt_27C_1v80 | 180.90 | 16.384 | 314.7 | 0.072 |
+| ss_n40C_1v62 | 227.25 | 15.953 | 297.7 | 0.048 |
+| ff_85C_1v98 | 148.81 | 16.676 | 312.8 | 0.045 |
 
-The bench currents are the mean DAC output currents at coarse codes 20, 31 and 13 of the whole-oscillator trial with the first drawn core, whose nodes carried 105 fF. At the same currents the old floorplan with the NMOS filter added ran at 273.3, 257.9 and 270.9 MHz with 104.8 fF per node (signoff run on a working copy of commit 54d4eff with only the filter drawn), so the new node wires and node devices are worth about 18% of frequency. The whole oscillator (osc and tuning with the extracted core) has not been rerun with this layout.
+The bench currents are the mean DAC output currents at coarse codes 20, 31 and 13 of the whole-oscillator trial with the first drawn core, whose nodes carried 105 fF. The frequencies are 2.3 to 2.7% below those of the signoff run on commit 41cd913 (322.2, 306.0 and 320.2 MHz), which had the NMOS line filter and the 7.3/1.5 coarse diode. The node capacitances of the two layouts agree to the last digit given, so we expect the difference to come from the schematic change (the unfiltered NMOS line and the 14.6/3 coarse diode). Neither has been simulated on its own. The whole oscillator (osc and tuning with the extracted core) has not been rerun with this layout.
 
 The remaining spacing error alternates between even and odd spacings (about plus and minus 0.07 degree at tt_27C_1v80, against 0.02 degree on the old floorplan). The node totals and the node-to-node couplings agree closely, so we expect it to come from the couplings between nodes and stage nets, which differ between even and odd nodes by up to 0.75 fF. The largest difference is in the narrow MNLF and MNLC bands, where the track of stage B's home node lies below the diffusion, so its drain strip keeps a metal1 run beside the latchn sources: each odd node couples 3.96 fF to its own latchn, an even one 3.21 fF. A layout that keeps both home tracks over the diffusion has not been tried.
