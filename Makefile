@@ -63,7 +63,7 @@ osc: netlists
 
 # largest DAC currents at the slow, cold, low-supply corner
 headroom: netlists
-	signoff sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --out build/signoff/headroom
+	signoff sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --schematic --out build/signoff/headroom
 
 # ring parked with iref open
 park: netlists

@@ -9,11 +9,12 @@ TARGET_MHZ = 300.0
 FINE_MID = 8
 SEARCH_NS = 22
 SEARCH_START_NS = 8
-SEARCH_RUNS = 4
+SEARCH_RUNS = 5
 
-# first guesses of the secant, from the frequency plan at the typical corner
-FIRST_CODE = 11
-SECOND_CODE = 13
+# first guesses of the secant, about the code of 300 MHz at the typical corner
+# with the drawn core
+FIRST_CODE = 15
+SECOND_CODE = 17
 
 
 def search_coarse(template, environment, fine=FINE_MID, tag="search"):

@@ -1,15 +1,13 @@
 * AUCRO core bench: the drawn core alone, fed at the trim currents nearest 300 MHz
 
 * DAC output currents at the coarse code nearest 300 MHz and fine code 8. The
-* codes come from the osc bench on the whole oscillator with the extracted core
-* (tt 20, ss 31, ff 13), and the currents are the mean DAC output currents of
-* that circuit over 10 to 20 ns at those codes. That trial still had the
-* trim DACs of the first cut, whose fine current at code 8 is about half of
-* the present one. At ss code 31 reached only 282 MHz. The three locked
-* corners have three supplies, so the supply picks the corner's pair.
-.param icoarse_tt=180.9u ifine_tt=16.384u
-.param icoarse_ss=227.25u ifine_ss=15.953u
-.param icoarse_ff=148.81u ifine_ff=16.676u
+* codes come from the osc bench on the whole oscillator with this extracted
+* core (tt 16, ss 26, ff 11), and the currents are the mean DAC output currents
+* of that circuit over 10 to 20 ns at those codes. The three locked corners
+* have three supplies, so the supply picks the corner's pair.
+.param icoarse_tt=151.64u ifine_tt=27.355u
+.param icoarse_ss=197.73u ifine_ss=26.154u
+.param icoarse_ff=127.92u ifine_ff=28.158u
 .param icoarse_set={vdd < 1.7 ? icoarse_ss : (vdd > 1.9 ? icoarse_ff : icoarse_tt)}
 .param ifine_set={vdd < 1.7 ? ifine_ss : (vdd > 1.9 ? ifine_ff : ifine_tt)}
 .options num_threads=1

@@ -16,8 +16,9 @@ DECK = Path(__file__).with_name("park.sp")
 RING = [f"v(xdut.n{i})" for i in range(8)]
 PARK_HIGH = (1, 3, 4, 6)
 
-# judged from 5 ns, after the park devices have set the cleared nodes
-JUDGED_FROM_S = 5e-9
+# judged from 10 ns, after the minimum park pull-ups have charged the cleared
+# nodes and their drawn wiring (about 7 ns to within 0.1 vdd at tt)
+JUDGED_FROM_S = 10e-9
 RAIL_FRACTION = 0.1
 
 

@@ -2,6 +2,7 @@
 """pnoise bench: phase noise at 1 MHz offset by the impulse-sensitivity estimate."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -47,6 +48,10 @@ EDGES = 2
 # sensitivity, 0.125 and 0.5 fC give it within 1.5%, so the pulse is linear enough.
 CHARGE = 0.25e-15
 CHARGE_TOLERANCE = 0.05
+
+# The twenty injection runs are independent, so three run at a time, each
+# ngspice on one thread; with the extracted core a run takes about 2 minutes.
+INJECTION_WORKERS = 3
 
 # n[1] lags n[0] by 225 degrees, which is 10 of the 16 instants
 N1_LAG = 10
@@ -174,11 +179,11 @@ def pnoise(environment):
     after = first + SETTLE_PERIODS * period
 
     # 16 pulses into n0 and 4 into n1
-    n0 = [sensitivity(environment, trim, reference, f"n0_{k:02d}", 0, instants[k], after)
-          for k in range(INSTANTS)]
-    n1 = [sensitivity(environment, trim, reference, f"n1_{(k + N1_LAG) % INSTANTS:02d}", 1,
-                      instants[(k + N1_LAG) % INSTANTS], after)
-          for k in N1_MATCHED]
+    pulses = ([(f"n0_{k:02d}", 0, instants[k]) for k in range(INSTANTS)]
+              + [(f"n1_{(k + N1_LAG) % INSTANTS:02d}", 1, instants[(k + N1_LAG) % INSTANTS]) for k in N1_MATCHED])
+    with ThreadPoolExecutor(max_workers=INJECTION_WORKERS) as pool:
+        results = list(pool.map(lambda pulse: sensitivity(environment, trim, reference, *pulse, after), pulses))
+    n0, n1 = results[:INSTANTS], results[INSTANTS:]
     n0_sensitivity = [value for value, _ in n0]
     n1_sensitivity = [value for value, _ in n1]
     matched = [n0_sensitivity[k] for k in N1_MATCHED]

@@ -44,7 +44,7 @@ set bands [list \
     [list nfet 1.5 0.3 9.0 [at $c_a 0.88] {{{vss latchn_A} lin_A} {{vss latchn_B} lin_B}}] \
     [list nfet 3.5 0.5 [split_islands 6.0] [at [expr {$c_a - 6.0}] 1.87] {{{loopn_A out_A loopn_A} icoarse}
         {{loopn_B out_B loopn_B} icoarse} {{loopn_A out_A loopn_A} icoarse} {{loopn_B out_B loopn_B} icoarse}}] \
-    [list beside nfet 1.825 3.0 8.0 -28.5 {{{vss icoarse vss} icoarse}}] \
+    [list beside nfet 1.625 3.0 8.0 -28.5 {{{vss icoarse vss} icoarse}}] \
     [list nfet 6.0 0.15 4.5 [at $c_a 1.17] {{{foot_A loopn_A foot_A} home_A} {{vss vss vss} -}
         {{foot_B loopn_B foot_B} home_B}}] \
     [list ptap] \

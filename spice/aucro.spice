@@ -22,16 +22,7 @@ xbuf6 vdd vss n6 n2 phi6 aucro_buf
 xbuf7 vdd vss n3 n7 phi7 aucro_buf
 
 * wire loads
-* Ring nodes: about 40 um of met1 and met2 across the core at 0.12 fF/um with
-* neighbours, plus the two buffer taps. Every node gets the same wire.
-cwire_n0 n0 vss 5f
-cwire_n1 n1 vss 5f
-cwire_n2 n2 vss 5f
-cwire_n3 n3 vss 5f
-cwire_n4 n4 vss 5f
-cwire_n5 n5 vss 5f
-cwire_n6 n6 vss 5f
-cwire_n7 n7 vss 5f
+* The ring nodes carry no wire load here: the drawn core brings its own.
 * Outputs: about 30 um from each buffer to its pin edge.
 * The resistance is 60 squares of met2 at 0.125 ohm, which is negligible.
 cwire_ph0 phi0 vss 4f

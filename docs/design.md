@@ -15,11 +15,11 @@ Each loop stage i drives n[i+1] from n[i] through the stack vdd, MPW (run switch
 | MNLC, MPLC | 2.8/0.5, 15.4/0.15 | latch starving, 0.2 and 0.24 of the loop devices, so alpha follows the coarse code |
 | MNLF | 8/1 | latch fine share, as wide as the fine diode, so each latch gets the whole fine current per device |
 | MNL, MPL | 1.5/0.3, 2.25/0.15 | latch switches, small for node load; larger ones cost 7% of range at ss |
-| MNDC | 7.3/1.5, 2 fingers | coarse diode, long for low flicker on the unfiltered NMOS line |
+| MNDC | 13/3, 2 fingers | coarse diode, 39 um^2 for low flicker on the unfiltered NMOS line, with the Vgs of the former 7.3/1.5 within 20 mV |
 | MNMC, MPDC | 7.4/0.5, 14/0.15 (2 fingers each) | mirror into the PMOS diode, 2.2 times the DAC current; the PMOS diode is 0.22 of a loop PMOS |
 | MPP, MNP | 0.42/0.15 | park devices, off while running, so only their leakage reaches a node |
 
-The NMOS side is the stronger one at a crossing (1.3 to 1.6 times the PMOS current over the corners). With the two sides within 30% of each other the reordered ring ran in a slow mode with one pair of nodes moving at a time (Design failures, Core), because between the two switch thresholds both paths conduct and their currents nearly cancel. A node carries about 120 fF, most of it the two buffer inputs (34 fF), the starving drains and the switch gates of the next stage.
+The NMOS side is the stronger one at a crossing (1.3 to 1.6 times the PMOS current over the corners). With the two sides within 30% of each other the reordered ring ran in a slow mode with one pair of nodes moving at a time (Design failures, Core), because between the two switch thresholds both paths conduct and their currents nearly cancel. On the schematic a node carries about 120 fF of devices, most of it the two buffer inputs (34 fF), the starving drains and the switch gates of the next stage. The drawn core adds 54 fF of wiring per node (docs/layout.md).
 
 The crossing bench (`make crossing`, in `make check`) finds the stacks that drive n1 from the netlist and prints, at the instants n1 crosses vdd/2, Vds minus Vdsat of each device and the node current against the starving current. With the starving device at the node the two currents are the same device's, so the ratio is exactly 1, and the charge moved between the input's crossing and the node's crossing is also the starving device's alone.
 

@@ -116,6 +116,10 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Study decks without the kit's compatibility mode.** Core study decks run in plain ngspice gave 368.3 MHz at coarse 31 at ss_n40C_1v62 where the tuning bench gave 348.7 MHz from the same netlist. Cause: signoff starts ngspice with `ngbehavior=hsa` (the log then notes a scale of 1e-6 for instance and model parameters), and the plain runs lacked it. Fix: study decks use the start-up file that signoff writes (SPICE_USERINIT_DIR).
 
+**Trim search stopped short at ss.** With the drawn core the code of 300 MHz moved to 16 at tt_27C_1v80 and 26 to 27 at ss_n40C_1v62, and the secant search, which started at codes 11 and 13 and stopped after four runs, measured 11, 13, 24 and 26 at ss and returned 26 (295.7 MHz) without trying 27, although the fine bench found the coarse step there to be 1.5% (osc and fine, `signoff run` of the working tree after commit 0591a60). Fix: the search starts at 15 and 17 and may take five runs.
+
+**Park check too early for the drawn load.** The park bench judged the ring nodes from 5 ns after a cleared start, and with the 54 fF of drawn wiring per node the minimum park pull-ups had brought the high nodes only to 1.600 V by then, 0.2 V from vdd (park, tt_27C_1v80, working tree after commit 0591a60 with the core's layout key). The nodes reach 1.789 V at 10 ns and vdd later. Fix: the bench judges from 10 ns.
+
 ## Layout
 
 The runs named here are `signoff sim` runs with the extracted core: osc on the whole oscillator with aucro_core given its layout in the configuration and the estimated ring-node loads taken out, and the core bench of signoff/aucro_core.toml. The first entries were met on the earlier core table (small inverters at the nodes, starving devices at the rails), which the layout was drawn for first. The present table puts the starving devices at the nodes, and its layout reuses the bus, the bands and the trims.

@@ -42,7 +42,7 @@ The node devices are laid out for the node too. Each starving device has its dra
 
 ## Matching
 
-The starving devices of the two stages of a quadrant are interdigitated in each band, A B A B, with the fingers of each stage split into two islands 11 to 13 um apart, symmetric about the stage centre, and every band ends in a dummy finger tied to its rail. Because each island has source strips at both ends, the closely spaced islands of the two stages face each other with internal nets only. The switches of the two stages sit side by side with a dummy island of the same fingers between them. A stage track is drawn symmetric about its stage's centre, so that the other stage's wires cross it equally often on both sides. The mirror references are split into four quarters, one per quadrant, beside the bands they mirror into. A quarter of the coarse diode MNDC is two fingers of 1.825/3 with the drain in the middle and a dummy of the same length at each end, so it fits the rows of the loop NMOS band beside it and the bands below keep their places.
+The starving devices of the two stages of a quadrant are interdigitated in each band, A B A B, with the fingers of each stage split into two islands 11 to 13 um apart, symmetric about the stage centre, and every band ends in a dummy finger tied to its rail. Because each island has source strips at both ends, the closely spaced islands of the two stages face each other with internal nets only. The switches of the two stages sit side by side with a dummy island of the same fingers between them. A stage track is drawn symmetric about its stage's centre, so that the other stage's wires cross it equally often on both sides. The mirror references are split into four quarters, one per quadrant, beside the bands they mirror into. A quarter of the coarse diode MNDC is two fingers of 1.625/3 with the drain in the middle and a dummy of the same length at each end, beside the rows of the loop NMOS band.
 
 The two stages still sit in slightly different surroundings, so the script adds a dummy length of track to the lighter net of each pair (`stage_trim`, tuned on the present table). The odd nodes come out lighter, because the same node faces itself between slot A's out run and slot B's home run, and `node_trim` lengthens the home track of stage B in its last band, where only supply tracks run beside it. After the trim:
 
