@@ -38,6 +38,12 @@ build/gds/aucro_core.gds: layout/aucro_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null
 	@test -s $@
 
+# the eight extracted ring-node capacitances and their spread
+.PHONY: node-caps
+node-caps: netlists layout
+	signoff extract signoff/aucro_core.toml aucro_core --to build/extracted
+	$(PYTHON) tools/node_caps.py build/extracted/aucro_core.spice
+
 # the drawn core on its own: DRC, LVS, the core row and the layout fault
 .PHONY: core-signoff
 core-signoff: netlists layout

@@ -2,8 +2,9 @@
 
 * DAC output currents at the coarse code nearest 300 MHz and fine code 8. The
 * codes come from the osc bench on the whole oscillator with this extracted
-* core (tt 16, ss 26, ff 11), and the currents are the mean DAC output currents
-* of that circuit over 10 to 20 ns at those codes. The three locked corners
+* core (tt 16, ss 26, ff 11; its present search finds 27 at ss, 1.4% higher),
+* and the currents are the mean DAC output currents of that circuit over 10 to
+* 20 ns at those codes. The three locked corners
 * have three supplies, so the supply picks the corner's pair.
 .param icoarse_tt=151.64u ifine_tt=27.355u
 .param icoarse_ss=197.73u ifine_ss=26.154u

@@ -26,17 +26,20 @@ or run that covers it.
      - high
      - The DAC gate line is low-passed in the bias (about 400 kOhm into 1.9 pF
        and the DAC gates) and the PMOS starving gates in the core (2.2 MOhm
-       into 1.8 pF). The coarse diode is long for low flicker.
+       into 1.8 pF). The NMOS line stays unfiltered, because no bypass
+       released a filter on it cleanly at every corner, and its coarse diode
+       is 13/3 for low flicker.
      - The pnoise bench prints ring_dbc, shared_dbc and l1m_dbc at every
-       corner, with the five largest contributors of both spectra. With both
-       filters the terms are -98.0 (ring) and -101.2 (shared) dBc/Hz at
-       tt_27C_1v80 and l1m_dbc is -96.3, -102.5 and -97.4 dBc/Hz at tt, ss and
-       ff (CI bdbb1cf), so the row reads as met. The 0.1% iref modulation at 1
-       MHz (``make modulation`` on commit ddfb9b5) gave 57.3 ppm against 33.0
-       ppm from the bench's model of the shared path, because the bench weights
-       the two gate lines equally, so the shared term reads about 4.8 dB low
-       and l1m_dbc at tt would be about -94.1 dBc/Hz (pending). The plan's -103
-       dBc/Hz for each term is missed (pending).
+       corner, with the five largest contributors of both spectra, and weights
+       each gate line by its own pushing gain. On the drawn core l1m_dbc is
+       -96.3, -103.7 and -96.0 dBc/Hz at tt, ss and ff (ring terms -98.8,
+       -117.2 and -102.9, shared terms -99.9, -103.9 and -96.9, CI e4b1842),
+       so the row is met at every corner.
+       The 0.1% iref modulation at 1 MHz (``make modulation``) gave 57.3 ppm
+       against 50.8 ppm from the bench's model of the shared path (the benches
+       of commit 54d4eff on the core of commit cc9dcb6), so the shared term may
+       read about 1 dB low. With equal weights the model had predicted 33.0
+       ppm. The plan's -103 dBc/Hz for each term is missed (pending).
    * - R2
      - The static pattern (even nodes low, odd nodes high) is stable whenever
        normal running is, so any start that skips the park can lock there. A
@@ -91,22 +94,25 @@ or run that covers it.
      - The bench list needs about 13,900 CPU seconds, 116 minutes on two cores.
      - high
      - Every bench but startup starts from the park snapshot with the bias at
-       its operating point, searches take at most four runs, and the transients
-       use a 10 ps step.
+       its operating point, searches take at most five runs, the transients
+       use a 10 ps step, and pnoise runs three injections at a time.
      - Every bench prints cpu_s. The whole of .ci/run took 30 minutes on 8
-       cores for CI bdbb1cf while a 200-sample run shared the machine. The
-       whole CI has not been timed on two cores.
+       cores for CI bdbb1cf on the schematic, and 61 minutes for CI e4b1842,
+       whose benches simulate the extracted core (pending). The whole CI has
+       not been timed on two cores.
    * - R7
      - Coarse range, coarse step and fine range did not fit together, and code
        31 at ss had 0.7% margin before extraction.
      - medium
-     - The coarse DAC spans 66 to 237 uA in units of 5.5 uA. At fine 8 code 0
-       is at most 216.7 MHz and code 31 at least 365.0 MHz at every corner, and
-       210.6 and 421.4 MHz at the crossings. The coarse step near 300 MHz is
-       3.04% at tt and 3.98% at ff, and fifteen fine steps cover 0.57 of it at
-       tt, both pending.
+     - The coarse DAC spans 66 to 237 uA in units of 5.5 uA. On the drawn core
+       at fine 8 code 0 is at most 181.0 MHz at every corner and 175.9 MHz at
+       its crossing, and code 31 reaches 397.3 and 459.8 MHz at tt and ff,
+       373.2 MHz at its crossing, but only 316.5 MHz at ss_n40C_1v62, under
+       the row (pending). The coarse step near 300 MHz is 2.40% at tt and
+       3.14% at ff, and fifteen fine steps cover 0.57 of it at tt, both
+       pending.
      - The tuning and fine benches at every corner and at the two crossing rows
-       (CI bdbb1cf).
+       (CI e4b1842).
    * - R8
      - A single-ended buffer threshold moves about 48 mV at ss_n40C_1v62, 2 to
        3% of duty against a 1% share.
@@ -126,14 +132,13 @@ or run that covers it.
        by rotation, puts a grounded shield between every pair of node bus
        tracks and gives every internal net of a quadrant's two stages the same
        wire with tuned dummy track lengths.
-     - ``signoff extract`` and tools/node_caps.py: the eight extracted node
-       capacitances are 104.779 fF (even) and 104.731 fF (odd), a spread of
-       0.046% against 0.5%. The core bench on the extracted core gives
-       core_spacing 0.020, 0.045 and 0.034 degrees at tt, ss and ff (``signoff
-       run signoff/aucro_core.toml`` on commit 12d7561, extracted core with
-       schematic buffers). The whole-IP rows do not run on the extraction yet
-       (pending). pnoise n1_rms_ratio is 1.04, 1.20 and 1.00 at tt, ss and ff
-       on the schematic.
+     - ``make node-caps``: the eight extracted node capacitances are 54.083
+       fF (even) and 54.089 fF (odd), a spread of 0.011% against 0.5%. The
+       whole-IP benches simulate the extraction, and the nominal osc runs give
+       spacing errors of 0.068, 0.073 and 0.042 degrees at tt, ss and ff, so
+       any even and odd alternation stays under 0.1 degree (osc, CI e4b1842).
+       The core bench gives core_spacing 0.071, 0.049 and 0.044 degrees (extracted core with
+       schematic buffers, CI e4b1842).
    * - R10
      - The large starving devices put about 3 pF on the coarse gate pair, which
        the DAC must charge after enable before the ring can start.
@@ -143,7 +148,8 @@ or run that covers it.
        bypassed for 35 to 99 ns after run rises. run still rises before the
        lines have settled, which is pending.
      - startup prints line_settle_ns and run_delay_ns at every corner (lines
-       within 1% after 28.3 to 35.2 ns, run after 14.4 to 21.1 ns, CI bdbb1cf).
+       within 1% after 30.9 to 36.4 ns, run after 14.7 to 21.7 ns, CI
+       e4b1842).
    * - R11
      - At a node's crossing the starving devices sat in triode and the charge
        stored between them and the minimum-length inverters went onto the node,
@@ -155,8 +161,8 @@ or run that covers it.
        node (MNS 14/0.5, MPS 64/0.15), with wide switches, and the NMOS side is
        the stronger at a crossing so the ring runs one mode.
      - The crossing bench (``make crossing``, in ``make check``) at every
-       corner: the loop starving devices keep +521 to +662 mV over Vdsat at the
-       crossings of n1, where the first cut's loop PMOS was 121 mV into triode
+       corner: the loop starving devices keep +528 to +667 mV over Vdsat at the
+       crossings of n1 (CI e4b1842, schematic), where the first cut's loop PMOS was 121 mV into triode
        and its node device moved 2.46 times the starving charge (design notes,
        The stage). ``make sensitivity`` gives the threshold steps per device.
        70 ns runs at ff_85C_1v98 at codes 0, 15 and 31 show rail-to-rail nodes
@@ -169,22 +175,24 @@ or run that covers it.
      - No restarts. Every injection run repeats the reference run from the park
        snapshot, and the bench checks that the two agree before the pulse.
      - pnoise prints l1m_dbc, ring_dbc, shared_dbc and history_step_mv at every
-       corner (figures at all three corners, history_step_mv 0, CI bdbb1cf).
+       corner (figures at all three corners, history_step_mv 0, CI e4b1842).
    * - R13
      - The shared bias-chain noise alone gave -93.6 dBc/Hz at tt, mostly from
        the core's coarse diode and the filter's own resistors.
      - high
      - The PMOS starving line is low-passed in the core after the last mirror.
-       The NMOS line cannot be bypassed at ss_n40C_1v62 by any kit switch, so
-       it stays unfiltered, the DAC gate line keeps its filter in the bias, and
-       the coarse diode is long (7.3/1.5).
+       A filter on the NMOS line with a PMOS bypass in its own well took the
+       shared term at tt to -109.5 dBc/Hz, but its release moved the line by
+       millivolts and the ring by over 1% at some corner, so it was taken out
+       (design failures, Core). The NMOS line is unfiltered, the DAC gate line
+       keeps its filter in the bias, and the coarse diode is 13/3.
      - pnoise prints the five largest contributors of the stage and of the
-       shared chain with their flicker and thermal parts at every corner (the
-       coarse diode gives 37 to 40% of the shared noise, the bias filter
-       resistors about 31%, and the loop switch MNI0 80 to 89% of the stage
-       noise at tt and ss). The 0.1% iref modulation at 1 MHz (``make
-       modulation``) gave 57.3 ppm against 33.0 ppm predicted, so the bench's
-       weighting of the lines must change (pending).
+       shared chain with their flicker and thermal parts at every corner (on
+       the schematic at tt the coarse diode gives 29% of the shared noise, the
+       bias filter resistors 46%, and the loop switch MNI0 89% of the stage
+       noise). The bench now weights the lines by their measured pushing
+       gains, which the 0.1% iref modulation at 1 MHz confirms within a factor
+       of 1.13.
    * - R14
      - When en rose, the DAC switch-on pulled the filtered DAC gate line low,
        and through the filter alone it came back over microseconds, so the ring
@@ -194,8 +202,8 @@ or run that covers it.
        filter bypassed by a wide transmission gate for about 50 ns after en, so
        the diode restores the line first.
      - startup prints freq_error_pct, held at 1% at every corner by the row
-       startup_frequency of signoff/aucro.toml (0.78%, 0.99% and 0.80% at tt,
-       ss and ff, CI bdbb1cf; 19.3% at tt on the first cut). Outside CI it
+       startup_frequency of signoff/aucro.toml (0.89%, 0.98% and 0.95% at tt,
+       ss and ff on the drawn core, CI e4b1842; 19.3% at tt on the first cut). Outside CI it
        misses at two crossings, 1.33% at ff_85C_1v98 with 1.62 V and 1.01% at
        ss_n40C_1v62 with low passives (pending).
    * - R15
@@ -206,8 +214,9 @@ or run that covers it.
        and the second level is averaged by a cross-coupled pair.
      - ``make sensitivity`` covers every device of one buffer, and the
        30-sample and 200-sample runs show the sum (the buffers are predicted at
-       0.217 degrees against 0.28, and the whole spacing sigma is 0.318 degrees
-       over 30 samples, CI bdbb1cf).
+       0.217 degrees against 0.28 on the schematic, and the whole spacing sigma
+       is 0.273 degrees over 30 samples on the drawn core, worst 0.864 degrees,
+       CI e4b1842).
    * - S1
      - With run as the only DAC enable, the DACs could not charge the gate
        lines that run has to wait for, so the ring would either never start or
@@ -225,4 +234,4 @@ or run that covers it.
      - Two rows of the project's own configuration hold the tuning bench to the
        range limits at those two crossings.
      - tuning at ff_85C_1v98 with vdd 1.62 and at ss_n40C_1v62 with vdd 1.98 in
-       every signoff run (210.6 and 421.4 MHz, CI bdbb1cf).
+       every signoff run (175.9 and 373.2 MHz on the drawn core, CI e4b1842).

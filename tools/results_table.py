@@ -20,6 +20,20 @@ def rows(config):
     return found + data.get("spec", [])
 
 
+def drawn_cells(config):
+    """Cells that the configuration simulates from their layout."""
+    data = tomllib.loads(Path(config).read_text())
+    return [cell["name"] for cell in data.get("cell", []) if cell.get("layout")]
+
+
+def source_text(netlist, drawn):
+    # signoff calls a run "schematic" unless every cell is drawn, so a run with
+    # some cells extracted is named by those cells
+    if netlist == "schematic" and drawn:
+        return f"extracted {', '.join(drawn)}, other cells schematic"
+    return SOURCES.get(netlist, netlist)
+
+
 def worst(row, values):
     """The value with the least margin to the row's limits."""
     def margin(value):
@@ -50,6 +64,7 @@ def statuses(table_md):
 
 def table(config, values_csv, run):
     status = statuses(Path(values_csv).with_name("table.md"))
+    drawn = drawn_cells(config)
     measured = {}
     with open(values_csv, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -64,7 +79,7 @@ def table(config, values_csv, run):
             lines.append(f"| {name} | none | {limit_text(row)} | | | {state} | {run} |")
             continue
         value, where, netlist = worst(row, measured[row["name"]])
-        source = SOURCES.get(netlist, netlist)
+        source = source_text(netlist, drawn)
         lines.append(f"| {name} | {value:.4g} {row.get('unit', '')} | {limit_text(row)} | {where} | "
                      f"{source} | {state} | {run} |")
     return "\n".join(lines) + "\n"

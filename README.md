@@ -25,33 +25,33 @@ AUCRO is an eight-phase latch-coupled ring oscillator, a hard IP block on SKY130
 
 ## Results
 
-The figures below come from the schematic (every block as transistors with estimated wire loads). The run "CI bdbb1cf" is `.ci/run` on a clean clone of commit bdbb1cf with an empty HOME on 8 cores, on 2026-12-25, which took 30 minutes while a 200-sample mismatch run shared the machine, and whose `signoff run` ended SIGNOFF OPEN. Later commits changed the headroom bench, added the drawn core with its own configuration and changed documents, and none of them touched a circuit or a bench that a row reads. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. The core is drawn (layout/aucro_core.tcl) and passes DRC and LVS in signoff/aucro_core.toml, but the whole-IP configuration does not simulate the extraction yet, so the rows of the extracted core (range_low, range_high, spacing, phase_noise) are judged on the schematic. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable.
+The run "CI e4b1842" is `.ci/run` on a clean clone of commit e4b1842 with an empty HOME on 8 cores, on 2026-12-25, which took 61 minutes. In it the whole-IP benches simulate the drawn core from its extraction (capacitance only, 54 fF of wiring per ring node) and the DACs, bias and buffers as schematics. signoff words every status "on the schematic" while any cell has no layout, so the Source column names what was extracted. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable.
 
 | Row | Figure | Limit | Worst at | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_tt | 297.7 MHz | 294 to 306 MHz | tt_27C_1v80 | schematic | met on the schematic | CI bdbb1cf |
-| function | 294.8 MHz | 294 to 306 MHz | ff_85C_1v98 | schematic | met on the schematic | CI bdbb1cf |
-| range_low | 216.7 MHz | at most 250 MHz | ff_85C_1v98 | schematic | met on the schematic | CI bdbb1cf |
-| range_high | 365 MHz | at least 350 MHz | ss_n40C_1v62 | schematic | met on the schematic | CI bdbb1cf |
-| fine_step_min | 0.07048 % | at least 0.05 % | ff_85C_1v98 | schematic | met on the schematic | CI bdbb1cf |
-| fine_step_max | 0.2586 % | at most 0.3 % | ss_n40C_1v62 | schematic | met on the schematic | CI bdbb1cf |
-| spacing | 1.039 deg | at most 2 deg | tt_27C_1v80 sample 27 | schematic | met on the schematic | CI bdbb1cf |
-| phase_noise | -96.32 dBc/Hz | at most -95 dBc/Hz | tt_27C_1v80 | schematic | met on the schematic | CI bdbb1cf |
-| duty | 0.7221 % | at most 3 % | ss_n40C_1v62 | schematic | met on the schematic | CI bdbb1cf |
-| startup | 30.78 ns | at most 50 ns | ss_n40C_1v62 | schematic | met on the schematic | CI bdbb1cf |
-| supply_current | 1.877 mA | at most 3 mA | tt_27C_1v80 | schematic | met on the schematic | CI bdbb1cf |
-| model_agreement | none | at most 3 % | | | not measured | CI bdbb1cf |
-| phase_noise_stretch (stretch) | -96.32 dBc/Hz | at most -100 dBc/Hz | tt_27C_1v80 | schematic | missed on the schematic (stretch) | CI bdbb1cf |
-| spacing_stretch (stretch) | 1.039 deg | at most 1 deg | tt_27C_1v80 sample 27 | schematic | missed on the schematic (stretch) | CI bdbb1cf |
-| range_low_fast_low_supply | 210.6 MHz | at most 250 MHz | ff_85C_1v98 vdd=1.62 | schematic | met on the schematic | CI bdbb1cf |
-| range_high_slow_high_supply | 421.4 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | schematic | met on the schematic | CI bdbb1cf |
-| startup_frequency | 0.9856 % | at most 1 % | ss_n40C_1v62 | schematic | met on the schematic | CI bdbb1cf |
+| function_tt | 303.3 MHz | 294 to 306 MHz | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| function | 304.5 MHz | 294 to 306 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| range_low | 181 MHz | at most 250 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| range_high | 316.5 MHz | at least 350 MHz | ss_n40C_1v62 | extracted aucro_core, other cells schematic | missed on the schematic | CI e4b1842 |
+| fine_step_min | 0.06168 % | at least 0.05 % | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| fine_step_max | 0.2323 % | at most 0.3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| spacing | 0.8639 deg | at most 2 deg | tt_27C_1v80 sample 22 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| phase_noise | -95.96 dBc/Hz | at most -95 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| duty | 0.8539 % | at most 3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| startup | 34.55 ns | at most 50 ns | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| supply_current | 2.313 mA | at most 3 mA | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| model_agreement | none | at most 3 % | | | not measured | CI e4b1842 |
+| phase_noise_stretch (stretch) | -95.96 dBc/Hz | at most -100 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | missed on the schematic (stretch) | CI e4b1842 |
+| spacing_stretch (stretch) | 0.8639 deg | at most 1 deg | tt_27C_1v80 sample 22 | extracted aucro_core, other cells schematic | met on the schematic (stretch) | CI e4b1842 |
+| range_low_fast_low_supply | 175.9 MHz | at most 250 MHz | ff_85C_1v98 vdd=1.62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| range_high_slow_high_supply | 373.2 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
+| startup_frequency | 0.9841 % | at most 1 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
 
-The phase-noise figure is an impulse-sensitivity estimate from charge injection and .noise at the switching point, not a periodic-noise analysis. In that run it gave -96.3, -102.5 and -97.4 dBc/Hz at tt, ss and ff (ring terms -98.0, -114.8 and -100.8, shared terms -101.2, -102.8 and -100.0). The spacing sigma over the 240 spacings of the 30 samples is 0.318 degrees.
+The whole-IP run of CI e4b1842 ended SIGNOFF FAIL, not OPEN, for one reason: the planted fault pmos_diode_width changed only the schematic of the core, which that run no longer simulates, so it was not caught. The patch now changes the drawn core too, and the fault check was rerun on the present tree (`signoff run signoff/aucro.toml --only faults`, see docs/failures.md); the whole of `.ci/run` has not been repeated since. Every row of the table and its figures are those of CI e4b1842, and the circuits have not changed since.
 
-A check of the estimate outside CI (`make modulation` on commit ddfb9b5, 0.1% of iref at 1 MHz) found the shared path 1.74 times stronger than the bench models it, because the bench weights the two starving gate lines equally. With the measured weight the estimate at tt_27C_1v80 would be about -94.1 dBc/Hz, just over the -95 dBc/Hz row, so the phase-noise figure of the table must be read with that correction until the bench weights each line by its own pushing gain (signoff/pending, shared_term_weighting).
+The phase-noise figure is an impulse-sensitivity estimate from charge injection and .noise at the switching point, not a periodic-noise analysis. It gave -96.3, -103.7 and -96.0 dBc/Hz at tt, ss and ff (ring terms -98.8, -117.2 and -102.9, shared terms -99.9, -103.9 and -96.9), with each starving gate line weighted by its own pushing gain. A 0.1% iref modulation at 1 MHz outside CI found the shared path 1.13 times stronger than the bench models it (docs/design.md, Phase noise). The spacing sigma over the 240 spacings of the 30 samples is 0.273 degrees.
 
-The drawn core, 245 um square, passes DRC (KLayout and Magic) and LVS (netgen), its eight extracted node capacitances agree within 0.046%, and its core_spacing row gives at most 0.045 degrees on the extracted core with schematic buffers (`signoff run signoff/aucro_core.toml` on commit 12d7561). Its node wiring of about 105 fF is far above the 5 fF that the schematic assumes, and a trial of the whole oscillator on the extraction reached only 282 MHz at code 31 at ss_n40C_1v62, so the extraction waits for a leaner drawing before the whole-IP rows use it (docs/layout.md).
+The drawn core, 234 um square, passes DRC (KLayout and Magic) and LVS (netgen) in signoff/aucro_core.toml, and its eight extracted node capacitances agree within 0.011% (docs/layout.md). Coarse code 31 reaches only 316.5 MHz at ss_n40C_1v62 on it, against 365 MHz on the schematic, because the switches set the current there and the drawn wiring adds to every node, so range_high is missed there.
 
 Rows that are not met stand in `signoff/pending` with their figure and reason, and CI prints that list.
 
@@ -69,7 +69,8 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | Target | What it runs |
 |---|---|
 | `make netlists`, `make layout`, `make test` | cell netlists, build/gds/aucro_core.gds, pytest |
-| `make headroom` | Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0 and 15, with the ring nodes at mid-supply |
+| `make headroom` | Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0 and 15, with the ring nodes at mid-supply, on the schematic |
+| `make node-caps` | the eight extracted ring-node capacitances of the drawn core and their spread |
 | `make crossing` | the stacks that drive n1 at its crossings, at every corner |
 | `make static`, `make park` | the static latched pattern with run high, and the ring with iref open |
 | `make core-signoff` | `signoff run` of the drawn core alone |
@@ -89,7 +90,7 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | Path | Content |
 | --- | --- |
 | xschem/ | leaf schematics and symbols, written by xschem/generate.py from the device tables in xschem/cells |
-| spice/aucro.spice | hand-written top level with the eight buffers and the wire loads |
+| spice/aucro.spice | hand-written top level with the eight buffers and the wire loads outside the drawn core |
 | layout/aucro_core.tcl | Magic script of the drawn core |
 | benches/ | ngspice decks and their scripts, one bench each |
 | aucro/ | Python measurement package (phases, trim search, start-up, phase-noise estimate, netlist edits) |

@@ -1,6 +1,6 @@
 # AUCRO design notes
 
-AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a cascode mirror of the host's 10 uA. The stage has its switches at the rails and its starving devices at the node, so the starving devices set the current of both edges. The PMOS starving gates sit behind a low-pass in the core, and the DAC gate line behind one in the bias. Every figure names the run that made it. Bench figures come from the run CI bdbb1cf (`.ci/run` on a clean clone of commit bdbb1cf) unless another run is named, and every figure is on the schematic with estimated wire loads. The core is drawn (docs/layout.md), but the whole-IP benches do not simulate its extraction yet.
+AUCRO is a ring of eight current-starved inverters with a starved latch between every pair of opposite nodes, tuned by a 5-bit coarse DAC on the loop current and a 4-bit fine DAC on the latch current, both fed from a cascode mirror of the host's 10 uA. The stage has its switches at the rails and its starving devices at the node, so the starving devices set the current of both edges. The PMOS starving gates sit behind a low-pass in the core, and the DAC gate line behind one in the bias. Every figure names the run that made it. CI e4b1842 is `.ci/run` on a clean clone of commit e4b1842, whose whole-IP benches simulate the drawn core from its extraction (docs/layout.md) with the other blocks as schematics. CI bdbb1cf is the same on commit bdbb1cf, before the core was drawn, with every block on the schematic and estimated wire loads.
 
 ## The stage
 
@@ -25,14 +25,14 @@ The crossing bench (`make crossing`, in `make check`) finds the stacks that driv
 
 | Corner, code | Edge of n1 | Starving device, current | Its Vds - Vdsat | Switch Vds - Vdsat |
 |---|---|---|---|---|
-| tt_27C_1v80, 10 | rise | MPS0, 513 uA | +603 mV | MPI0 -582 mV |
-| tt_27C_1v80, 10 | fall | MNS0, 428 uA | +594 mV | MNI0 -318 mV |
-| ss_n40C_1v62, 18 | rise | MPS0, 449 uA | +542 mV | MPI0 -390 mV |
-| ss_n40C_1v62, 18 | fall | MNS0, 551 uA | +521 mV | MNI0 -222 mV |
-| ff_85C_1v98, 6 | rise | MPS0, 600 uA | +633 mV | MPI0 -625 mV |
-| ff_85C_1v98, 6 | fall | MNS0, 367 uA | +662 mV | MNI0 -445 mV |
+| tt_27C_1v80, 9 | rise | MPS0, 494 uA | +609 mV | MPI0 -584 mV |
+| tt_27C_1v80, 9 | fall | MNS0, 409 uA | +601 mV | MNI0 -320 mV |
+| ss_n40C_1v62, 18 | rise | MPS0, 435 uA | +547 mV | MPI0 -392 mV |
+| ss_n40C_1v62, 18 | fall | MNS0, 528 uA | +528 mV | MNI0 -223 mV |
+| ff_85C_1v98, 5 | rise | MPS0, 585 uA | +638 mV | MPI0 -625 mV |
+| ff_85C_1v98, 5 | fall | MNS0, 356 uA | +667 mV | MNI0 -445 mV |
 
-The starving devices are saturated with 0.5 to 0.66 V to spare at every crossing, and the switches are in triode, as switches should be. The latch starving devices (MPLC1, MNLC1, MNLF1) keep +353 to +788 mV at the same instants (crossing (CI bdbb1cf)). The first cut, on the same bench, had its loop PMOS starving device 121 mV into triode on the rising edge at tt_27C_1v80, and its node device moved 2.46 times the starving charge on that edge and 1.78 times on the falling one (crossing, `signoff sim` on commit 6934731).
+The starving devices are saturated with 0.53 to 0.67 V to spare at every crossing, and the switches are in triode, as switches should be. The latch starving devices (MPLC1, MNLC1, MNLF1) keep +358 to +790 mV at the same instants (crossing (CI e4b1842)). The bench finds its devices by their schematic names, so it runs on the schematic, which has no node wiring and therefore finds the code of 300 MHz lower than the drawn core does. The first cut, on the same bench, had its loop PMOS starving device 121 mV into triode on the rising edge at tt_27C_1v80, and its node device moved 2.46 times the starving charge on that edge and 1.78 times on the falling one (crossing, `signoff sim` on commit 6934731).
 
 A small-swing mode near 650 MHz showed up in the first cut at ff_85C_1v98 when both starving devices were saturated at the balanced point. In 70 ns runs at ff_85C_1v98 at codes 0, 15 and 31 (a study deck outside the repository, on the present stage with a stand-in buffer load) every node went below 0.00 V and above 1.99 V in every cycle from 5 ns on, at 223, 375 and 489 MHz, so the ring runs one mode there.
 
@@ -100,7 +100,7 @@ The first cut gave 0.82 degrees for the core and 1.18 degrees for the buffers on
 
 ### Mismatch runs
 
-The osc bench over the 30 fixed-seed samples of the spacing row gives a largest spacing error of 1.039 degrees (sample 27) and a sigma of 0.318 degrees over the 240 spacings (osc (CI bdbb1cf)). `make mismatch200` on commit 53fdbb9, whose core and buffers are those of the present tables, gives 1.204 degrees at worst (sample 103), 2 of 200 samples above 1 degree, and a sigma of 0.309 degrees over the 1,600 spacings. The plan budgets 0.45 degrees in all, and the first cut had 5.02 degrees at worst with 29 of 30 samples above 2 degrees (CI 4af7599). The stretch row of 1 degree is met in 28 of the 30 samples of the row and in 198 of the 200.
+On the drawn core the osc bench over the 30 fixed-seed samples of the spacing row gives a largest spacing error of 0.864 degrees (sample 22) and a sigma of 0.273 degrees over the 240 spacings (osc (CI e4b1842)), so both the row and its 1 degree stretch are met. On the schematic before the core was drawn the same samples gave 1.039 degrees (sample 27) and 0.318 degrees (osc (CI bdbb1cf)). The drawn wiring moved the code of 300 MHz at tt from 10 to 16, so the starving devices run at more overdrive and a threshold step moves their current less. `make mismatch200` on commit 53fdbb9, whose core and buffers are those of the present tables, gives 1.204 degrees at worst (sample 103), 2 of 200 samples above 1 degree, and a sigma of 0.309 degrees over the 1,600 spacings. The plan budgets 0.45 degrees in all, and the first cut had 5.02 degrees at worst with 29 of 30 samples above 2 degrees (CI 4af7599). The stretch row of 1 degree is met in 28 of the 30 samples of the row and in 198 of the 200.
 
 The prediction of 0.327 degrees from the threshold steps agrees with the 0.318 degrees of the 30 samples and the 0.309 degrees of the 200 samples within 6%, so the kit's threshold mismatch accounts for nearly all of the spacing spread, and the current-factor mismatch that the steps leave out adds little.
 
@@ -116,20 +116,22 @@ Both DACs are PMOS cascode current sources on vbp and vbpc that source into the 
 
 ### Results
 
+The figures below are on the drawn core, whose extraction carries 54 fF of wiring per ring node, with the DACs, bias and buffers as schematics.
+
 | Figure | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| code nearest 300 MHz, frequency (osc) | 10, 297.67 MHz | 18, 298.30 MHz | 6, 294.77 MHz |
-| coarse 0 and 31 at fine 8 (tuning) | 191.2, 448.6 MHz | 153.9, 365.0 MHz | 216.7, 516.2 MHz |
-| coarse step near 300 MHz (fine) | 3.04% | 2.02% | 3.98% |
-| smallest and largest fine step (fine) | 0.087%, 0.201% | 0.083%, 0.259% | 0.070%, 0.192% |
-| fine span over one coarse step (fine) | 0.57 | 0.92 | 0.39 |
-| supply current (osc) | 1.877 mA | 1.779 mA | 2.343 mA |
+| code nearest 300 MHz, frequency (osc) | 16, 303.31 MHz | 27, 300.10 MHz | 11, 304.46 MHz |
+| coarse 0 and 31 at fine 8 (tuning) | 157.4, 397.3 MHz | 122.1, 316.5 MHz | 181.0, 459.8 MHz |
+| coarse step near 300 MHz (fine) | 2.40% | 1.43% | 3.14% |
+| smallest and largest fine step (fine) | 0.069%, 0.165% | 0.073%, 0.232% | 0.062%, 0.150% |
+| fine span over one coarse step (fine) | 0.57 | 1.18 | 0.41 |
+| supply current (osc) | 2.313 mA | 2.204 mA | 2.800 mA |
 
-All figures are from CI bdbb1cf. Code 0 meets the 237 MHz aim at every corner and crossing, and code 31 misses the 368 MHz aim at ss_n40C_1v62 by 0.8% while it meets the 350 MHz row. The coarse step is larger than the plan's 2.6% at tt and reaches 4.0% at ff, where the code nearest 300 MHz sits 1.7% low, so fifteen fine steps cover only part of a coarse step at tt and ff. Both stand on the pending list. The supply current at tt is 1.88 mA against the 2.6 mA budget.
+All figures are from CI e4b1842. Code 0 meets the 237 MHz aim at every corner, and code 31 misses the 350 MHz row at ss_n40C_1v62 with 316.5 MHz. On the schematic with 5 fF per node the same DACs gave 365.0 MHz there (tuning (CI bdbb1cf)). At code 31 both gate lines are near the rails, so the loop and run switches set the current, and the drawn wiring takes the rest (Design failures, Core). The coarse step meets the plan's 2.6% at tt and ss but is 3.1% at ff, so fifteen fine steps cover only part of a coarse step at tt and ff, and both stand on the pending list. The supply current at tt is 2.31 mA against the 2.6 mA budget, up from 1.88 mA on the schematic, since every node now also charges its 54 fF of drawn wiring.
 
 ### The crossings
 
-The DAC currents follow the fixed 10 uA reference, not the supply, while the charge a node needs per cycle follows its swing. Fast, hot devices at 1.62 V therefore run code 0 fastest, and slow, cold devices at 1.98 V run code 31 slowest. The project's two rows hold the tuning bench there: code 0 gives 210.6 MHz at ff_85C_1v98 with 1.62 V and code 31 gives 421.4 MHz at ss_n40C_1v62 with 1.98 V (tuning (CI bdbb1cf)). With the present stage the supply matters less than the process, since the stage current is set by saturated starving devices.
+The DAC currents follow the fixed 10 uA reference, not the supply, while the charge a node needs per cycle follows its swing. Fast, hot devices at 1.62 V therefore run code 0 fastest, and slow, cold devices at 1.98 V run code 31 slowest. The project's two rows hold the tuning bench there: on the drawn core code 0 gives 175.9 MHz at ff_85C_1v98 with 1.62 V and code 31 gives 373.2 MHz at ss_n40C_1v62 with 1.98 V (tuning (CI e4b1842)), both met. With the present stage the supply matters less than the process, since the stage current is set by saturated starving devices.
 
 Before the corners count as closed, the shortest benches of the blocks were run once outside CI at the crossings: osc (core, DACs and buffers, for frequency and duty) and startup (bias and timers) at ss_n40C_1v62 with 1.98 V and at ff_85C_1v98 with 1.62 V (`signoff sim` with `--at vdd`), and with the passives of the other extreme, high resistance and capacitance at ff_85C_1v98 and low at ss_n40C_1v62 (`tools/passive_crossing.py`), all on commit 12d7561, whose circuits and benches are those of bdbb1cf.
 
@@ -140,23 +142,27 @@ Before the corners count as closed, the shortest benches of the blocks were run 
 | ff_85C_1v98 with high resistance and capacitance | 6, 294.75 MHz | 0.06% | 24.7 ns | 0.44% |
 | ss_n40C_1v62 with low resistance and capacitance | 18, 298.33 MHz | 0.72% | 26.2 ns | 1.01% |
 
-Every case runs in order with its duty well inside 3% and settles within 50 ns. The frequency error after enable misses its 1% at the fast low-supply crossing and, by a hair, at slow devices with fast passives, where the bias filter's time constant is short against the hold timer's. Both stand on the pending list, and the row stays at the locked corners.
+Every case runs in order with its duty well inside 3% and settles within 50 ns. The frequency error after enable misses its 1% at the fast low-supply crossing and, by a hair, at slow devices with fast passives, where the bias filter's time constant is short against the hold timer's. Both stand on the pending list, and the row stays at the locked corners. These crossing runs were made on the schematic before the core was drawn, and they have not been repeated on the drawn core.
 
 ## Phase noise
 
-The estimate keeps its method. The ring term is the noise current of one starved stage at its switching point, from .noise at 1 MHz, weighted by the mean square of dphi/dq from charge injected at sixteen instants of a period into n0 (and four into n1 as a check of the rotational symmetry). The shared term is the fractional noise of the starving currents from the bias chain, from .noise of the gate lines at 1 MHz, times a pushing gain from two runs at 9.9 and 10.1 uA of iref. Every injection run now repeats the reference run from the park snapshot and the bench checks that the two agree before the pulse (Design failures, Benches), so the bench gives a figure at every corner.
+The estimate keeps its method. The ring term is the noise current of one starved stage at its switching point, from .noise at 1 MHz, weighted by the mean square of dphi/dq from charge injected at sixteen instants of a period into n0 (and four into n1 as a check of the rotational symmetry). Every injection run repeats the reference run from the park snapshot and the bench checks that the two agree before the pulse (Design failures, Benches), so the bench gives a figure at every corner. The injection runs are independent, and the bench runs three at a time.
 
-The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_high_po_0p35 of 110 um (2.2 MOhm at tt) into a 30 x 30 um MIM capacitor (1.8 pF) and the PMOS gates, a corner near 31 kHz. Its bypass is closed while run is low and for 35 to 99 ns after run rises, so the line finishes charging and takes the kick of the starting ring first. The NMOS line is not filtered, because at ss_n40C_1v62 and 1.62 V neither a kit NMOS nor a kit PMOS pass device conducts at its level (0.9 to 1.2 V), so no bypass could charge it. Instead the DAC gate line keeps its low-pass in the bias, about 400 kOhm into 1.9 pF and the DAC gates, which filters the reference and the mirror before they reach the coarse diode. The coarse diode itself is long (7.3/1.5) for low flicker. Without the bias filter the reference diode alone gave 70% of the shared noise and the shared term was -92.8 dBc/Hz at tt_27C_1v80 (pnoise, `signoff sim` on commit 53fdbb9).
+The shared term is the noise of the starving currents that comes from the bias chain. The ring follows three gate lines, the NMOS line (icoarse), the filtered PMOS line (vpc) and the fine line (ifine), and they do not push the frequency equally. The bench takes a pushing gain g from two runs at 9.9 and 10.1 uA of iref, and the share of the PMOS and the fine line from runs that draw 1% of that line's current from its own diode (vpd or ifine), which moves that line alone. The NMOS line cannot be moved alone, since it feeds the PMOS diode, so its share is what is left of g. The .noise of the shared chain is then taken at the mix of the three lines' fractional currents, each weighted by its share. At tt_27C_1v80 the shares are 0.513, 0.154 and -0.009 of g = 0.658, so the unfiltered NMOS line carries 78% of the pushing.
 
-| Corner | l1m_dbc | Ring term | Shared term | Pushing gain | n1 against n0 (rms) |
+The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_high_po_0p35 of 110 um (2.2 MOhm at tt) into a 30 x 30 um MIM capacitor (1.8 pF) and the PMOS gates, a corner near 31 kHz. Its bypass is closed while run is low and for 35 to 99 ns after run rises, so the line finishes charging and takes the kick of the starting ring first. The NMOS line is not filtered. A filter of the same kind, with a PMOS bypass in its own well at icoarse, took the shared term at tt to -109.5 dBc/Hz, but no bypass released it without moving the line by a few millivolts at some corner, and one millivolt moves the ring by about 0.35% (Design failures, Core). The NMOS line's noise is cut at its sources instead. The DAC gate line keeps its low-pass in the bias, about 400 kOhm into 1.9 pF and the DAC gates, and the coarse diode MNDC is 13/3 (39 um^2). Its flicker was 41% of the shared noise with the 7.3/1.5 diode and is 18% of a total 1.1 dB lower now, about a third of what it was (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6 at tt_27C_1v80). The four bias filter resistors give 46% and the DAC and reference mirrors most of the rest.
+
+| Corner | l1m_dbc | Ring term | Shared term | Pushing gain (NMOS, PMOS, fine) | n1 against n0 (rms) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -96.3 | -98.0 | -101.2 | 0.66 | 1.04 |
-| ss_n40C_1v62 | -102.5 | -114.8 | -102.8 | 0.60 | 1.20 |
-| ff_85C_1v98 | -97.4 | -100.8 | -100.0 | 0.70 | 1.00 |
+| tt_27C_1v80 | -96.3 | -98.8 | -99.9 | 0.663 (0.479, 0.192, -0.008) | 1.12 |
+| ss_n40C_1v62 | -103.7 | -117.2 | -103.9 | 0.557 (0.326, 0.240, -0.009) | 1.02 |
+| ff_85C_1v98 | -96.0 | -102.9 | -96.9 | 0.705 (0.612, 0.100, -0.007) | 0.98 |
 
-All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate (pnoise (CI bdbb1cf)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner, and the stretch row (-100) at ss alone. The stage noise at tt and ss is 80 to 89% the flicker noise of the loop switch MNI0 (12/0.15), which still sets the trip of the stage although it no longer sets its current, and at ff 76% that of the starving device MNS0. The shared noise is 37 to 40% the flicker of the coarse diode MNDC on the unfiltered NMOS line and about 31% the four bias filter resistors. The next steps are a longer loop switch and a larger coarse diode, both of which cost node load and range. The n1 injections agree with n0 within 20%, which supports the use of rotational symmetry on the schematic.
+All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate on the drawn core (pnoise (CI e4b1842)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner with 1.0 to 8.7 dB to spare, and the stretch row (-100) at ss alone. On the schematic before the core was drawn, with the 7.3/1.5 coarse diode and the new weighting, tt gave -94.9 dBc/Hz (ring -98.0, shared -97.7), over the row, and with the 13/3 diode -95.7 dBc/Hz (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6).
 
-The check of the shared path that the design review asks for (R1) was run once outside CI. `make modulation` (commit ddfb9b5, tt_27C_1v80, coarse 10) modulates iref by 0.1% at 1 MHz for 4 us and fits the frequency of every period from 1 us on. It gives 57.3 ppm of frequency modulation, where the bench's model of the shared path (pushing gain 0.658 times the response of the mixed gate lines at 1 MHz, 0.050) predicts 33.0 ppm, so the real path is 1.74 times (4.8 dB) stronger. The bench mixes the NMOS and PMOS lines with equal weights, while at 1 MHz the PMOS line is filtered twice and the unfiltered NMOS line carries most of the pushing. With the measured weight the shared term at tt_27C_1v80 would be about -96.4 dBc/Hz and l1m_dbc about -94.1 dBc/Hz, just over the row. The bench must take a pushing gain for each line and weight each line's noise by it before the noise row can be trusted, and this is on the pending list.
+At ff the shared term leads, since the unfiltered NMOS line carries 87% of the pushing there. The stage noise at tt is 91% the flicker of the loop switch MNI0 (12/0.15, its two drawn fingers in the extraction), which sets the trip of the stage though not its current, and a larger loop switch costs node load and range at ss.
+
+The check of the shared path that the design review asks for (R1) was run outside CI twice. `make modulation` modulates iref by 0.1% at 1 MHz for 4 us at tt_27C_1v80, coarse 10, and fits the frequency of every period from 1 us on. On the core of commit cc9dcb6 it gave 57.3 ppm of frequency modulation (commit ddfb9b5). The bench's first model of the shared path, which mixed the NMOS and PMOS lines with equal weights, predicted 33.0 ppm, 1.74 times (4.8 dB) too little. With each line weighted by its own pushing gain it predicts 50.8 ppm (the benches of commit 54d4eff on the same core), so the model now reads 1.13 times (1.05 dB) low. Part of that is left unexplained, and the shared term should be read with about 1 dB of doubt.
 
 ## Bias
 
@@ -164,15 +170,15 @@ The host's 10 uA enters MNR (8/2 diode). MNA copies 40 uA into the PMOS mirror b
 
 The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 290 fF) keeps the filter bypassed for about 50 ns after en, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
 
-| Figure (startup (CI bdbb1cf)) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+| Figure (startup (CI e4b1842), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| settle time, worst of the cleared and skewed starts | 23.8 ns | 30.8 ns | 20.4 ns |
-| settle time of the supply ramp with en high | 40.9 ns | 63.7 ns | 30.5 ns |
-| run after en | 16.6 ns | 21.1 ns | 14.4 ns |
-| gate lines within 1% | 30.7 ns | 35.2 ns | 28.3 ns |
-| largest frequency error of a period from 50 ns after en | 0.78% | 0.99% | 0.80% |
+| settle time, worst of the cleared and skewed starts | 26.1 ns | 34.5 ns | 22.1 ns |
+| settle time of the supply ramp with en high | 43.2 ns | 67.9 ns | 32.0 ns |
+| run after en | 17.0 ns | 21.7 ns | 14.7 ns |
+| gate lines within 1% | 32.2 ns | 36.4 ns | 30.9 ns |
+| largest frequency error of a period from 50 ns after en | 0.89% | 0.98% | 0.95% |
 
-The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at ss with little room. Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 31 ns) but the plan does not, so run_before_lines stays on the pending list.
+The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at every corner with little room (0.98% at ss). Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 35 ns) but the plan does not, so run_before_lines stays on the pending list.
 
 ## Trim DACs
 
@@ -232,28 +238,28 @@ The averaging works best when the two ramps cross at or above mid-rail, as on th
 
 ### In the ring
 
-With the present core each ring node carries about 120 fF, of which the two buffer inputs are 34 fF. The osc bench gives a duty error of 0.39%, 0.72% and 0.06% at tt, ss and ff (osc (CI bdbb1cf)). Over the 30 mismatch samples of the row the spacing sigma is 0.318 degrees in all, with the buffers predicted at about 0.27 of it (see Matching).
+With the present core each ring node carries about 120 fF of devices, of which the two buffer inputs are 34 fF, and 54 fF of drawn wiring. The osc bench gives a duty error of 0.50%, 0.85% and 0.18% at tt, ss and ff (osc (CI e4b1842)). Over the 30 mismatch samples of the row the spacing sigma is 0.273 degrees in all, with the buffers predicted at 0.217 degrees of the 0.327 on the schematic (see Matching).
 
 ## Headroom
 
 `make headroom` runs the headroom bench at ss_n40C_1v62 with coarse 31, at fine 0 and at fine 15, with every ring node held at mid-supply, where a starving device has the least room during a swing. It prints Vds minus Vdsat of every current source, cascode and mirror device that carries more than 0.5 uA.
 
-The run recorded here is `make headroom` on commit 2dcbd44. Where fine 0 and fine 15 differ, both are given.
+The run recorded here is `make headroom` in CI e4b1842, on the schematic, since the bench finds its devices by their schematic names. Where fine 0 and fine 15 differ, both are given.
 
 | Device | Role | Vds - Vdsat |
 |---|---|---|
-| MPB, MPU0 to MPU4 (aucro_dac5) | coarse base and units | 54.8 mV |
-| MPBC, MPC0 to MPC4 (aucro_dac5) | coarse cascodes | 60.1 mV |
+| MPB, MPU0 to MPU4 (aucro_dac5) | coarse base and units | 55.0 mV |
+| MPBC, MPC0 to MPC4 (aucro_dac5) | coarse cascodes | 65.1 mV |
 | MPB (aucro_dac4) | fine base, fine 0 and 15 | 57.6 mV, 62.8 mV |
 | MPU0 to MPU3, MPO0 to MPO3 (aucro_dac4) | fine units and output cascodes at fine 0 | 126.3 mV, 159.0 mV |
 | MPA, MPAC | bias mirror branch | 66.8 mV, 970.7 mV |
 | MNR, MNA, MNK | reference and its copies | 630.7 mV, 233.4 mV, 103.4 mV |
-| MNDC, MNDF, MPDC | core diodes | 777.6 mV, 636.3 mV, 925.8 mV |
-| MNMC | core coarse mirror into the PMOS diode | 40.7 mV |
-| MNS0 to MNS7, MPS0 to MPS7 | loop starving devices | 385.1 mV, 349.2 mV |
-| MNLC0 to MNLC7 | latch NMOS starving devices | 384.6 mV |
+| MNDC, MNDF, MPDC | core diodes | 736.3 mV, 691.1 mV, 924.9 mV |
+| MNMC | core coarse mirror into the PMOS diode | 49.2 mV |
+| MNS0 to MNS7, MPS0 to MPS7 | loop starving devices | 391.9 mV, 352.7 mV |
+| MNLC0 to MNLC7 | latch NMOS starving devices | 391.4 mV |
 
-Every device keeps 50 mV but MNMC, which keeps 40.7 mV. It kept 62 mV before the coarse unit was raised from 5 to 5.5 uA to lift code 31 at ss_n40C_1v62, because the larger current takes the PMOS diode, which is MNMC's drain, further from vdd. Widening the PMOS diode would cut the PMOS loop current by the same factor, so MNMC stays on the pending list. The starving devices keep 0.35 to 0.39 V with every node at mid-supply, where the first cut had them 0.19 to 0.27 V into triode.
+Every device keeps 50 mV but MNMC, which keeps 49.2 mV. It kept 62 mV before the coarse unit was raised from 5 to 5.5 uA to lift code 31 at ss_n40C_1v62, because the larger current takes the PMOS diode, which is MNMC's drain, further from vdd, and 40.7 mV with the 7.3/1.5 coarse diode (`make headroom` on commit 2dcbd44). Widening the PMOS diode would cut the PMOS loop current by the same factor, so MNMC stays on the pending list. The starving devices keep 0.35 to 0.39 V with every node at mid-supply, where the first cut had them 0.19 to 0.27 V into triode.
 
 ## Runs outside CI
 
@@ -262,6 +268,10 @@ Every device keeps 50 mV but MNMC, which keeps 40.7 mV. It kept 62 mV before the
 | `make sensitivity` | commit 12d7561, tt_27C_1v80 | 0.327 degrees predicted (Matching) |
 | `make mismatch200` | commit 53fdbb9, same core and buffers | 1.204 degrees worst, 0.309 degrees sigma (Matching) |
 | osc and startup at the supply and passive crossings | commit 12d7561 | The crossings (Frequency plan) |
-| `signoff run signoff/aucro_core.toml` | commit 12d7561 | DRC and LVS clean, core_spacing at most 0.045 degrees on the extraction (docs/layout.md) |
-| `make modulation` | commit ddfb9b5, tt_27C_1v80 | 57.3 ppm against 33.0 ppm predicted (Phase noise) |
+| `make modulation` | commit ddfb9b5, tt_27C_1v80 | 57.3 ppm against 33.0 ppm predicted with equal line weights (Phase noise) |
+| `make modulation` | the benches of commit 54d4eff on the core of commit cc9dcb6 | 57.3 ppm against 50.8 ppm predicted with each line weighted by its pushing gain (Phase noise) |
+| startup with filters on the NMOS line | commit 54d4eff and study copies | no bypass released cleanly at every corner (Design failures, Core) |
+| tuning with wider switches and starving devices | study copies of commit 54d4eff | up to 349.1 MHz at ss code 31 with 90 fF per node (Design failures, Core) |
 | .ci/run on two cores | not run | |
+
+`make sensitivity` and `make mismatch200` have not been repeated on the drawn core.

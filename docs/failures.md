@@ -120,6 +120,8 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Park check too early for the drawn load.** The park bench judged the ring nodes from 5 ns after a cleared start, and with the 54 fF of drawn wiring per node the minimum park pull-ups had brought the high nodes only to 1.600 V by then, 0.2 V from vdd (park, tt_27C_1v80, working tree after commit 0591a60 with the core's layout key). The nodes reach 1.789 V at 10 ns and vdd later. Fix: the bench judges from 10 ns.
 
+**Planted fault blind to the drawn core.** The fault pmos_diode_width widened the PMOS diode in the schematic table only. Once the whole-IP configuration simulated the core from its layout, the patched schematic no longer reached any bench, duty did not move and signoff counted the fault as not caught, so CI e4b1842 ended SIGNOFF FAIL. Fix: the patch widens the diode in the schematic table and in the four quarters of the drawn core, and its build makes both, so the extracted core carries the slip (duty error 3.93% at tt_27C_1v80, osc on a patched copy of the working tree after commit e4b1842).
+
 ## Layout
 
 The runs named here are `signoff sim` runs with the extracted core: osc on the whole oscillator with aucro_core given its layout in the configuration and the estimated ring-node loads taken out, and the core bench of signoff/aucro_core.toml. The first entries were met on the earlier core table (small inverters at the nodes, starving devices at the rails), which the layout was drawn for first. The present table puts the starving devices at the nodes, and its layout reuses the bus, the bands and the trims.

@@ -76,7 +76,7 @@ The extracted wiring capacitance (ground and coupling together) of the eight nod
 |---|---|---|---|---|---|---|---|---|
 | C (fF) | 54.083 | 54.089 | 54.083 | 54.089 | 54.083 | 54.089 | 54.083 | 54.089 |
 
-The spread is 0.011% of the mean (54.086 fF) against the 0.5% that the design asks for. `python3 tools/node_caps.py` prints this table from `build/extracted/aucro_core.spice` and exits non-zero when the spread is over 0.5%. The node-to-node couplings by distance, for pairs that start on an even and on an odd node:
+The spread is 0.011% of the mean (54.086 fF) against the 0.5% that the design asks for. `make node-caps` extracts the core with `signoff extract` and prints this table with `tools/node_caps.py`, which exits non-zero when the spread is over 0.5%. The node-to-node couplings by distance, for pairs that start on an even and on an odd node:
 
 | Pair | n[k], n[k+1] | n[k], n[k+2] | n[k], n[k+3] | n[k], n[k+4] |
 |---|---|---|---|---|
@@ -97,14 +97,14 @@ Only the PMOS gate line (vpc) is filtered. The NMOS starving gates (MNS, MNLC) s
 
 ## Results
 
-`signoff run signoff/aucro_core.toml` on commit 921de08 ends SIGNOFF OPEN. DRC (KLayout and Magic) finds no error, LVS matches 140 devices and 14 ports, and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff judges the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers. The frequency is the core bench's own figure at the bench's fixed currents:
+`signoff run signoff/aucro_core.toml` in CI e4b1842 (`.ci/run` on a clean clone of commit e4b1842) ends SIGNOFF OPEN. DRC (KLayout and Magic) finds no error, LVS matches 140 devices and 14 ports, and the layout fault is caught by LVS. The item core_spacing stays open because the buffers in the core bench are not drawn, so signoff judges the row on the item core_spacing/schematic, which simulates the extracted core with schematic buffers. The frequency is the core bench's own figure at the bench's fixed currents:
 
 | Corner | icoarse (uA) | ifine (uA) | f (MHz) | core.spacing_err_deg |
 |---|---|---|---|---|
-| tt_27C_1v80 | 180.90 | 16.384 | 314.7 | 0.072 |
-| ss_n40C_1v62 | 227.25 | 15.953 | 297.7 | 0.048 |
-| ff_85C_1v98 | 148.81 | 16.676 | 312.8 | 0.045 |
+| tt_27C_1v80 | 151.64 | 27.355 | 303.1 | 0.071 |
+| ss_n40C_1v62 | 197.73 | 26.154 | 295.8 | 0.049 |
+| ff_85C_1v98 | 127.92 | 28.158 | 304.6 | 0.044 |
 
-The bench currents are the mean DAC output currents at coarse codes 20, 31 and 13 of the whole-oscillator trial with the first drawn core, whose nodes carried 105 fF. The frequencies are 2.3 to 2.7% below those of the signoff run on commit 41cd913 (322.2, 306.0 and 320.2 MHz), which had the NMOS line filter and the 7.3/1.5 coarse diode. The node capacitances of the two layouts agree to the last digit given, so we expect the difference to come from the schematic change (the unfiltered NMOS line and the 14.6/3 coarse diode). Neither has been simulated on its own. The whole oscillator (osc and tuning with the extracted core) has not been rerun with this layout.
+The bench currents are the mean DAC output currents of the whole oscillator with this extracted core at coarse codes 16, 26 and 11 and fine code 8. In the same CI run the whole oscillator simulates this extraction in every row of signoff/aucro.toml. It finds 300 MHz at codes 16, 27 and 11 (303.3, 300.1 and 304.5 MHz) with spacing errors of 0.068, 0.073 and 0.042 degrees at tt, ss and ff, so no even and odd alternation reaches 0.1 degree, and code 31 gives 316.5 MHz at ss_n40C_1v62 (docs/design.md, Frequency plan).
 
 The remaining spacing error alternates between even and odd spacings (about plus and minus 0.07 degree at tt_27C_1v80, against 0.02 degree on the old floorplan). The node totals and the node-to-node couplings agree closely, so we expect it to come from the couplings between nodes and stage nets, which differ between even and odd nodes by up to 0.75 fF. The largest difference is in the narrow MNLF and MNLC bands, where the track of stage B's home node lies below the diffusion, so its drain strip keeps a metal1 run beside the latchn sources: each odd node couples 3.96 fF to its own latchn, an even one 3.21 fF. A layout that keeps both home tracks over the diffusion has not been tried.
