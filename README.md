@@ -47,7 +47,7 @@ The run "CI e4b1842" is `.ci/run` on a clean clone of commit e4b1842 with an emp
 | range_high_slow_high_supply | 373.2 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
 | startup_frequency | 0.9841 % | at most 1 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI e4b1842 |
 
-The whole-IP run of CI e4b1842 ended SIGNOFF FAIL, not OPEN, for one reason: the planted fault pmos_diode_width changed only the schematic of the core, which that run no longer simulates, so it was not caught. The patch now changes the drawn core too, and the fault check was rerun on the present tree (`signoff run signoff/aucro.toml --only faults`, see docs/failures.md); the whole of `.ci/run` has not been repeated since. Every row of the table and its figures are those of CI e4b1842, and the circuits have not changed since.
+The whole-IP run of CI e4b1842 ended SIGNOFF FAIL, not OPEN, for one reason: the planted fault pmos_diode_width changed only the schematic of the core, which that run no longer simulates, so it was not caught. The patch now changes the drawn core too, and osc on a patched copy gives a duty error of 3.93% at tt_27C_1v80 against 0.50% clean, so duty goes from pass to fail (docs/failures.md). signoff's own fault check and the whole of `.ci/run` have not been rerun since. Every row of the table and its figures are those of CI e4b1842, and the circuits have not changed since.
 
 The phase-noise figure is an impulse-sensitivity estimate from charge injection and .noise at the switching point, not a periodic-noise analysis. It gave -96.3, -103.7 and -96.0 dBc/Hz at tt, ss and ff (ring terms -98.8, -117.2 and -102.9, shared terms -99.9, -103.9 and -96.9), with each starving gate line weighted by its own pushing gain. A 0.1% iref modulation at 1 MHz outside CI found the shared path 1.13 times stronger than the bench models it (docs/design.md, Phase noise). The spacing sigma over the 240 spacings of the 30 samples is 0.273 degrees.
 
