@@ -7,7 +7,9 @@
 * starting state
 * Odd ring nodes start at vdd*skew, so skew=1 is the static latched pattern
 * (n0, n2, n4 and n6 low, the others high) and skew=0 clears them. Every other
-* core node starts at 0 V.
+* core node starts at 0 V. The filter's inner nodes vpc1 to vpc19 exist only
+* in the schematic; the extracted core has its serpentine as one resistor, so
+* ngspice ignores those with a warning.
 .ic v(xdut.n0)=0 v(xdut.n1)={vdd*skew} v(xdut.n2)=0 v(xdut.n3)={vdd*skew} v(xdut.n4)=0
 + v(xdut.n5)={vdd*skew} v(xdut.n6)=0 v(xdut.n7)={vdd*skew}
 .ic v(xdut.icoarse)=0 v(xdut.ifine)=0 v(xdut.xcore.hold)=0 v(xdut.xcore.bypass)=0

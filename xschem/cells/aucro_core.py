@@ -59,7 +59,7 @@ DEVICES = [
     nfet("MNDC", "icoarse", "icoarse", "vss", COARSE_DIODE,
          "coarse diode, 39 um2 for low flicker on the unfiltered NMOS line, Vgs of the former 7.3/1.5 within 20 mV"),
     nfet("MNMC", "vpd", "icoarse", "vss", COARSE_MIRROR,
-         "coarse mirror into the PMOS diode, 2.2 times the DAC current, 58 mV over Vdsat at ss"),
+         "coarse mirror into the PMOS diode, 2.2 times the DAC current, 49 mV over Vdsat at ss, code 31"),
     pfet("MPDC", "vpd", "vpd", "vdd", PMOS_DIODE,
          "PMOS diode, 0.22 of a loop PMOS at the same length"),
 
@@ -71,9 +71,9 @@ DEVICES = [
 # The PMOS line is low-passed right at the starving gates. Its bypass is
 # closed while run is low and for 35 to 99 ns after run rises, so the
 # line finishes charging and takes the kick of the starting ring before the
-# filter is left on its own. The NMOS line is not filtered: at ss and 1.62 V
-# no kit switch conducts at its level (0.9 to 1.2 V), so a bypass could not
-# charge it.
+# filter is left on its own. The NMOS line is not filtered: a PMOS bypass in
+# its own well could charge it, but none released it without moving the line
+# by millivolts, and each millivolt moves the ring by about 0.35%.
 BYPASS_N = dict(W=4.0, L=0.15)
 BYPASS_P = dict(W=16.0, L=0.15)
 HOLD_CAP = dict(W=6.0, L=6.0, mult=1)
