@@ -38,11 +38,23 @@ build/gds/aucro_core.gds: layout/aucro_core.tcl
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $< $@ </dev/null
 	@test -s $@
 
+# Magic's extraction of the drawn core, and the same with each group of
+# parallel fingers merged into one instance (m = mult = fingers), which the
+# whole-IP benches simulate three times faster with the same waveforms
+.PHONY: extraction
+extraction: build/pex/aucro_core.spice
+
+build/extracted/aucro_core.spice: build/gds/aucro_core.gds build/netlists/aucro_core.spice signoff/aucro_core.toml
+	signoff extract signoff/aucro_core.toml aucro_core --to build/extracted
+	@test -s $@
+
+build/pex/aucro_core.spice: build/extracted/aucro_core.spice tools/merge_fingers.py
+	$(PYTHON) tools/merge_fingers.py $< $@
+
 # the eight extracted ring-node capacitances and their spread
 .PHONY: node-caps
-node-caps: netlists layout
-	signoff extract signoff/aucro_core.toml aucro_core --to build/extracted
-	$(PYTHON) tools/node_caps.py build/extracted/aucro_core.spice
+node-caps: build/extracted/aucro_core.spice
+	$(PYTHON) tools/node_caps.py $<
 
 # the drawn core on its own: DRC, LVS, the core row and the layout fault
 .PHONY: core-signoff
@@ -64,7 +76,7 @@ docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
 SIGNOFF_CONFIG := signoff/aucro.toml
 
 .PHONY: osc headroom park crossing static sensitivity modulation mismatch200 test check
-osc: netlists
+osc: netlists extraction
 	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
 # largest DAC currents at the slow, cold, low-supply corner
@@ -72,7 +84,7 @@ headroom: netlists
 	signoff sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --schematic --out build/signoff/headroom
 
 # ring parked with iref open
-park: netlists
+park: netlists extraction
 	signoff sim $(SIGNOFF_CONFIG) park --corner tt_27C_1v80 --samples 0 --out build/signoff/park
 
 # stacks that drive n1, at its crossings, at every corner
@@ -80,7 +92,7 @@ crossing: netlists
 	signoff sim $(SIGNOFF_CONFIG) crossing --samples 0 --schematic -j 3 --out build/signoff/crossing
 
 # the static latched pattern with run high, coarse 31 and fine 15
-static: netlists
+static: netlists extraction
 	signoff sim $(SIGNOFF_CONFIG) static --corner tt_27C_1v80 --samples 0 --out build/signoff/static
 
 # 10 mV threshold steps in stage 0 of the core and in the buffer of ph0
@@ -89,11 +101,11 @@ sensitivity: netlists
 	signoff sim $(SIGNOFF_CONFIG) sensitivity --corner tt_27C_1v80 --samples 0 --schematic --out build/signoff/sensitivity
 
 # 0.1% of iref at 1 MHz against the pushing gain (outside CI)
-modulation: netlists
+modulation: netlists extraction
 	signoff sim $(SIGNOFF_CONFIG) modulation --corner tt_27C_1v80 --samples 0 --out build/signoff/modulation
 
 # the osc bench over 200 mismatch samples (outside CI)
-mismatch200: netlists
+mismatch200: netlists extraction
 	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
 
 test:
@@ -101,7 +113,7 @@ test:
 
 # the whole check of CI; signoff runs only benches that a row reads, so the
 # park, headroom, crossing and static benches are run here
-check: netlists layout test park headroom crossing static
+check: netlists layout extraction test park headroom crossing static
 	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	signoff run signoff/aucro_core.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

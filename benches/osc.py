@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """osc bench: the coarse code nearest 300 MHz, then a longer run there."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -12,12 +13,17 @@ from aucro.trim import FINE_MID, search_coarse  # noqa: E402
 DECK = Path(__file__).with_name("osc.sp")
 FINAL_NS = 30
 FINAL_START_NS = 12
+# The final run holds at least this many periods after FINAL_START_NS at the
+# frequency that the search found, so that a ring far below 300 MHz (a code
+# range that falls short) is still measured; at 300 MHz FINAL_NS gives 5.4.
+FINAL_PERIODS = 5
 
 
 def osc(environment):
-    code, _ = search_coarse(DECK, environment)
+    code, table = search_coarse(DECK, environment)
+    final_ns = max(FINAL_NS, math.ceil(FINAL_START_NS + FINAL_PERIODS * 1e3 / table[code]))
     output = simulate(DECK, environment, f"final_c{code}",
-                      {**trim_values(code, FINE_MID), "tstop": f"{FINAL_NS}n"})
+                      {**trim_values(code, FINE_MID), "tstop": f"{final_ns}n"})
     result = phases(output, environment.vdd, FINAL_START_NS * 1e-9, current="i(vsupply)")
     values = {"coarse_code": code}
     values.update(result.figures())
