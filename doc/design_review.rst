@@ -97,9 +97,10 @@ or run that covers it.
        its operating point, searches take at most five runs, the transients
        use a 10 ps step, and pnoise runs three injections at a time.
      - Every bench prints cpu_s. The whole of .ci/run took 30 minutes on 8
-       cores for CI bdbb1cf on the schematic, and 61 minutes for CI e4b1842,
-       whose benches simulate the extracted core (pending). The whole CI has
-       not been timed on two cores.
+       cores for CI bdbb1cf on the schematic, 61 minutes for CI e4b1842,
+       whose benches simulate the extracted core finger by finger, and 21.5
+       minutes for CI 50b721a, which merges the parallel fingers of the
+       extraction. The whole CI has not been timed on two cores (pending).
    * - R7
      - Coarse range, coarse step and fine range did not fit together, and code
        31 at ss had 0.7% margin before extraction.

@@ -100,7 +100,7 @@ The first cut gave 0.82 degrees for the core and 1.18 degrees for the buffers on
 
 ### Mismatch runs
 
-On the drawn core the osc bench over the 30 fixed-seed samples of the spacing row gives a largest spacing error of 0.864 degrees (sample 22) and a sigma of 0.273 degrees over the 240 spacings (osc (CI e4b1842)), so both the row and its 1 degree stretch are met. On the schematic before the core was drawn the same samples gave 1.039 degrees (sample 27) and 0.318 degrees (osc (CI bdbb1cf)). The drawn wiring moved the code of 300 MHz at tt from 10 to 16, so the starving devices run at more overdrive and a threshold step moves their current less. `make mismatch200` on commit 53fdbb9, whose core and buffers are those of the present tables, gives 1.204 degrees at worst (sample 103), 2 of 200 samples above 1 degree, and a sigma of 0.309 degrees over the 1,600 spacings. The plan budgets 0.45 degrees in all, and the first cut had 5.02 degrees at worst with 29 of 30 samples above 2 degrees (CI 4af7599). The stretch row of 1 degree is met in 28 of the 30 samples of the row and in 198 of the 200.
+On the drawn core the osc bench over the 30 fixed-seed samples of the spacing row gives a largest spacing error of 0.882 degrees (sample 16) and a sigma of 0.295 degrees over the 240 spacings (osc (CI 50b721a)), so both the row and its 1 degree stretch are met. That run simulates the extraction with each group of parallel fingers merged into one instance, which takes one mismatch draw with the sigma of the group's total current; with one draw per finger the same seeds gave 0.864 degrees (sample 22) and 0.273 degrees (osc (CI e4b1842)), a difference within the scatter of 30 samples. On the schematic before the core was drawn the same samples gave 1.039 degrees (sample 27) and 0.318 degrees (osc (CI bdbb1cf)). The drawn wiring moved the code of 300 MHz at tt from 10 to 16, so the starving devices run at more overdrive and a threshold step moves their current less. `make mismatch200` on commit 53fdbb9, whose core and buffers are those of the present tables, gives 1.204 degrees at worst (sample 103), 2 of 200 samples above 1 degree, and a sigma of 0.309 degrees over the 1,600 spacings. The plan budgets 0.45 degrees in all, and the first cut had 5.02 degrees at worst with 29 of 30 samples above 2 degrees (CI 4af7599). The stretch row of 1 degree is met in 28 of the 30 samples of the row and in 198 of the 200.
 
 The prediction of 0.327 degrees from the threshold steps agrees with the 0.318 degrees of the 30 samples and the 0.309 degrees of the 200 samples within 6%, so the kit's threshold mismatch accounts for nearly all of the spacing spread, and the current-factor mismatch that the steps leave out adds little.
 
@@ -127,7 +127,7 @@ The figures below are on the drawn core, whose extraction carries 54 fF of wirin
 | fine span over one coarse step (fine) | 0.57 | 1.18 | 0.41 |
 | supply current (osc) | 2.313 mA | 2.204 mA | 2.800 mA |
 
-All figures are from CI e4b1842. Code 0 meets the 237 MHz aim at every corner, and code 31 misses the 350 MHz row at ss_n40C_1v62 with 316.5 MHz. On the schematic with 5 fF per node the same DACs gave 365.0 MHz there (tuning (CI bdbb1cf)). At code 31 both gate lines are near the rails, so the loop and run switches set the current, and the drawn wiring takes the rest (Design failures, Core). The coarse step meets the plan's 2.6% at tt and ss but is 3.1% at ff, so fifteen fine steps cover only part of a coarse step at tt and ff, and both stand on the pending list. The supply current at tt is 2.31 mA against the 2.6 mA budget, up from 1.88 mA on the schematic, since every node now also charges its 54 fF of drawn wiring.
+All figures are from CI 50b721a. Code 0 meets the 237 MHz aim at every corner, and code 31 misses the 350 MHz row at ss_n40C_1v62 with 316.5 MHz. On the schematic with 5 fF per node the same DACs gave 365.0 MHz there (tuning (CI bdbb1cf)). At code 31 both gate lines are near the rails, so the loop and run switches set the current, and the drawn wiring takes the rest (Design failures, Core). The coarse step meets the plan's 2.6% at tt and ss but is 3.1% at ff, so fifteen fine steps cover only part of a coarse step at tt and ff, and both stand on the pending list. The supply current at tt is 2.31 mA against the 2.6 mA budget, up from 1.88 mA on the schematic, since every node now also charges its 54 fF of drawn wiring.
 
 ### The crossings
 
@@ -156,9 +156,9 @@ The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_hi
 |---|---|---|---|---|---|
 | tt_27C_1v80 | -96.3 | -98.8 | -99.9 | 0.663 (0.479, 0.192, -0.008) | 1.12 |
 | ss_n40C_1v62 | -103.7 | -117.2 | -103.9 | 0.557 (0.326, 0.240, -0.009) | 1.02 |
-| ff_85C_1v98 | -96.0 | -102.9 | -96.9 | 0.705 (0.612, 0.100, -0.007) | 0.98 |
+| ff_85C_1v98 | -96.0 | -103.0 | -96.9 | 0.705 (0.612, 0.100, -0.007) | 0.98 |
 
-All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate on the drawn core (pnoise (CI e4b1842)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner with 1.0 to 8.7 dB to spare, and the stretch row (-100) at ss alone. On the schematic before the core was drawn, with the 7.3/1.5 coarse diode and the new weighting, tt gave -94.9 dBc/Hz (ring -98.0, shared -97.7), over the row, and with the 13/3 diode -95.7 dBc/Hz (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6).
+All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate on the drawn core (pnoise (CI 50b721a)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner with 1.0 to 8.7 dB to spare, and the stretch row (-100) at ss alone. On the schematic before the core was drawn, with the 7.3/1.5 coarse diode and the new weighting, tt gave -94.9 dBc/Hz (ring -98.0, shared -97.7), over the row, and with the 13/3 diode -95.7 dBc/Hz (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6).
 
 At ff the shared term leads, since the unfiltered NMOS line carries 87% of the pushing there. The stage noise at tt is 91% the flicker of the loop switch MNI0 (12/0.15, its two drawn fingers in the extraction), which sets the trip of the stage though not its current, and a larger loop switch costs node load and range at ss.
 
@@ -170,7 +170,7 @@ The host's 10 uA enters MNR (8/2 diode). MNA copies 40 uA into the PMOS mirror b
 
 The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 290 fF) keeps the filter bypassed for about 50 ns after en, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
 
-| Figure (startup (CI e4b1842), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+| Figure (startup (CI 50b721a), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
 | settle time, worst of the cleared and skewed starts | 26.1 ns | 34.5 ns | 22.1 ns |
 | settle time of the supply ramp with en high | 43.2 ns | 67.9 ns | 32.0 ns |

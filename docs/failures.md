@@ -122,6 +122,10 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Planted fault blind to the drawn core.** The fault pmos_diode_width widened the PMOS diode in the schematic table only. Once the whole-IP configuration simulated the core from its layout, the patched schematic no longer reached any bench, duty did not move and signoff counted the fault as not caught, so CI e4b1842 ended SIGNOFF FAIL. Fix: the patch widens the diode in the schematic table and in the four quarters of the drawn core, and its build makes both, so the extracted core carries the slip (duty error 3.93% at tt_27C_1v80, osc on a patched copy of the working tree after commit e4b1842).
 
+**Planted fault measured as no value at ss.** With the patch widening the PMOS diode in the drawn core as well, CI cbbf5d4 still ended SIGNOFF FAIL: at ss_n40C_1v62 the patched ring ran below 170 MHz at code 31, the final osc run of 30 ns held only two whole periods after 12 ns, the bench exited with an error, and signoff counts a row with no value as no catch. Cause: the final run had a fixed length sized for 300 MHz. Fix: the final run lasts until at least five periods after 12 ns at the frequency that the search found (30 ns at 300 MHz). On a patched copy of commit 50b721a, osc then gives duty errors of 3.93, 4.81 and 3.54% at tt, ss and ff (182.7 MHz at ss, 40 ns run), all over the 3% of the row.
+
+**CI three times slower with the drawn core.** Magic's extraction gives every gate finger its own transistor, 678 in all against 140 devices in the schematic, and ngspice evaluates each, so a 30 ns osc run took 44.7 CPU seconds against 15.0 on the schematic, and CI e4b1842 took 61 minutes. Fix: `make extraction` merges each group of parallel fingers (same model, gate, bulk, width, length and channel nets) into one instance with m = mult = fingers and the mean junction area and perimeter, which keeps total width, junction area and every capacitor, and keeps the kit's mismatch sigma of the group's total current at the finger width. The same deck on the merged netlist ran in 14.4 s and gave the same figures to the fifth digit (303.3055 against 303.3055 MHz, spacing 0.0676 against 0.0676 degree, duty 0.49894 against 0.49895%, the final osc run of CI e4b1842 at tt_27C_1v80 rerun on both netlists). signoff/aucro.toml simulates it through the cell's `extracted` key. The whole CI then took 21.5 minutes (CI 50b721a), and every nominal figure of its rows agrees with CI e4b1842 within 0.0001 MHz of frequency, 0.0001% of duty or fine step, 0.00002 ns of start-up and 0.03 dB of phase noise; only the mismatch samples moved (worst spacing 0.882 against 0.864 degrees), since a merged group takes one draw where each finger took one.
+
 ## Layout
 
 The runs named here are `signoff sim` runs with the extracted core: osc on the whole oscillator with aucro_core given its layout in the configuration and the estimated ring-node loads taken out, and the core bench of signoff/aucro_core.toml. The first entries were met on the earlier core table (small inverters at the nodes, starving devices at the rails), which the layout was drawn for first. The present table puts the starving devices at the nodes, and its layout reuses the bus, the bands and the trims.
