@@ -20,16 +20,16 @@ DEVICES = [
     # reference and its copies
     nmos("MNR", "iref", "iref", "vss", **REFERENCE,
          why="iref diode, long for low gm/I and matching"),
-    nmos("MNA", "vbpraw", "iref", "vss", **REFERENCE, mult=4,
-         why="40 uA into the PMOS mirror branch, whose gm pulls the DAC gate line back within 10 ns of the enable kick"),
+    nmos("MNA", "vbpraw", "iref", "vss", **REFERENCE, mult=8,
+         why="80 uA into the PMOS mirror branch, whose gm brings the DAC gate line back from the enable kick to within 0.2 mV before the hold ends"),
     nmos("MNK", "vbpc", "iref", "vss", **REFERENCE, mult=2,
          why="20 uA into the cascode gate diode, which the enable kick pulls down by 0.3 V"),
 
-    # PMOS mirror branch, a copy of eight DAC units with their cascode
-    pmos("MPA", "mirror", "vbpraw", "vdd", **UNIT, mult=8,
-         why="eight DAC units"),
-    pmos("MPAC", "vbpraw", "vbpc", "mirror", **CASCODE, mult=8,
-         why="eight DAC cascodes, so the branch sees the DAC drain voltage"),
+    # PMOS mirror branch, a copy of sixteen DAC units with their cascodes
+    pmos("MPA", "mirror", "vbpraw", "vdd", **UNIT, mult=16,
+         why="sixteen DAC units, the current density of the DACs"),
+    pmos("MPAC", "vbpraw", "vbpc", "mirror", **CASCODE, mult=16,
+         why="sixteen DAC cascodes, so the branch sees the DAC drain voltage"),
     pmos("MPK", "vbpc", "vbpc", "vdd", W=2.4, L=1.0, mult=2,
          why="cascode gate diode, leaves the units 50 mV over Vdsat at ss and -40 C"),
 
@@ -40,10 +40,13 @@ DEVICES = [
     mim("CF", "vbp", "vss", W=30.0, L=30.0, why="filter capacitor, 1.9 pF"),
     mim("CK", "vbpc", "vss", W=15.0, L=15.0, why="cascode gate decoupling, 0.5 pF"),
 
-    # The filter stays bypassed until the second timer runs out, some 30 ns
+    # The filter stays bypassed until the second timer runs out, 35 to 53 ns
     # after run rises. Enable pulls the DAC gate line 26 mV low as the DAC
     # outputs switch on, and through the filter alone it would take
-    # microseconds to come back, so the diode restores it first.
+    # microseconds to come back, so the diode restores it first. The timer
+    # threshold follows the supply, so the hold is shortest at 1.62 V; with
+    # 290 fF and a 40 uA branch it ended at 35 ns there, 2 mV short of the
+    # settled line, and the ring ran 1.5% fast for microseconds.
     nmos("MNBY", "vbpraw", "holding", "vbp", 6.0, 0.15,
          why="filter bypass, wide so that 6 pF on vbp follows the diode within a few ns"),
     pmos("MPBY", "vbpraw", "holdingb", "vbp", 12.0, 0.15,
@@ -65,8 +68,8 @@ DEVICES = [
     pmos("MPT2", "charge2", "vbpraw", "vdd", **UNIT, why="hold timer current, 5 uA"),
     pmos("MPTS2", "timer2", "onb", "charge2", 1.0, 0.15, why="hold timer switch"),
     nmos("MNTR2", "timer2", "onb", "vss", 1.0, 0.15, why="hold timer reset while en is low"),
-    mim("CT2", "timer2", "vss", W=12.0, L=12.0,
-        why="hold timer capacitor, 290 fF holds the bypass about 50 ns after en"),
+    mim("CT2", "timer2", "vss", W=14.0, L=14.0,
+        why="hold timer capacitor, 395 fF holds the bypass 50 to 74 ns after en (61 ns at tt), its threshold following the supply"),
 ]
 
 DEVICES += [resistor(f"RF{k}", "vbpraw" if k == 0 else f"filter{k}",
