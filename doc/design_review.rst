@@ -199,9 +199,9 @@ or run that covers it.
        and through the filter alone it came back over microseconds, so the ring
        ran 11% fast long after the start.
      - high
-     - The mirror branch carries 40 uA, and a second timer keeps the bias
-       filter bypassed by a wide transmission gate for about 50 ns after en, so
-       the diode restores the line first.
+     - The mirror branch carries 80 uA, and a second timer keeps the bias
+       filter bypassed by a wide transmission gate for 50 to 74 ns after en,
+       so the diode restores the line to within 0.2 mV first.
      - startup prints freq_error_pct, held at 1% at every corner by the row
        startup_frequency of signoff/aucro.toml (0.89%, 0.98% and 0.95% at tt,
        ss and ff on the drawn core, CI e4b1842; 19.3% at tt on the first cut). Outside CI it

@@ -133,16 +133,16 @@ All figures are from CI 50b721a. Code 0 meets the 237 MHz aim at every corner, a
 
 The DAC currents follow the fixed 10 uA reference, not the supply, while the charge a node needs per cycle follows its swing. Fast, hot devices at 1.62 V therefore run code 0 fastest, and slow, cold devices at 1.98 V run code 31 slowest. The project's two rows hold the tuning bench there: on the drawn core code 0 gives 175.9 MHz at ff_85C_1v98 with 1.62 V and code 31 gives 373.2 MHz at ss_n40C_1v62 with 1.98 V (tuning (CI e4b1842)), both met. With the present stage the supply matters less than the process, since the stage current is set by saturated starving devices.
 
-Before the corners count as closed, the shortest benches of the blocks were run once outside CI at the crossings: osc (core, DACs and buffers, for frequency and duty) and startup (bias and timers) at ss_n40C_1v62 with 1.98 V and at ff_85C_1v98 with 1.62 V (`signoff sim` with `--at vdd`), and with the passives of the other extreme, high resistance and capacitance at ff_85C_1v98 and low at ss_n40C_1v62 (`tools/passive_crossing.py`), all on commit 12d7561, whose circuits and benches are those of bdbb1cf.
+Before the corners count as closed, the shortest benches of the blocks were run once outside CI at the crossings: osc (core, DACs and buffers, for frequency and duty) and startup (bias and timers) at ss_n40C_1v62 with 1.98 V and at ff_85C_1v98 with 1.62 V (`signoff sim` with `--at vdd`), and with the passives of the other extreme, high resistance and capacitance at ff_85C_1v98 and low at ss_n40C_1v62 (`tools/passive_crossing.py`). The table gives the runs on commit fe29b85, with the drawn core (its merged extraction) and the present bias:
 
 | Case | osc code, frequency | Duty error | Startup settle | Frequency error from 50 ns |
 |---|---|---|---|---|
-| ss_n40C_1v62 at 1.98 V | 13, 296.72 MHz | 0.39% | 28.0 ns | 0.73% |
-| ff_85C_1v98 at 1.62 V | 8, 302.78 MHz | 0.37% | 20.2 ns | 1.33% |
-| ff_85C_1v98 with high resistance and capacitance | 6, 294.75 MHz | 0.06% | 24.7 ns | 0.44% |
-| ss_n40C_1v62 with low resistance and capacitance | 18, 298.33 MHz | 0.72% | 26.2 ns | 1.01% |
+| ss_n40C_1v62 at 1.98 V | 19, 299.38 MHz | 0.44% | 31.8 ns | 0.39% |
+| ff_85C_1v98 at 1.62 V | 13, 303.84 MHz | 0.47% | 23.1 ns | 0.21% |
+| ff_85C_1v98 with high resistance and capacitance | 11, 304.43 MHz | 0.18% | 27.4 ns | 0.26% |
+| ss_n40C_1v62 with low resistance and capacitance | 27, 300.15 MHz | 0.85% | 30.9 ns | 0.75% |
 
-Every case runs in order with its duty well inside 3% and settles within 50 ns. The frequency error after enable misses its 1% at the fast low-supply crossing and, by a hair, at slow devices with fast passives, where the bias filter's time constant is short against the hold timer's. Both stand on the pending list, and the row stays at the locked corners. These crossing runs were made on the schematic before the core was drawn, and they have not been repeated on the drawn core.
+Every case runs in order with its duty well inside 3%, settles within 50 ns and keeps its frequency within 1% from 50 ns after enable. On the drawn core with the former bias (a 40 uA mirror branch and a 290 fF hold timer, commit 240e88b) the frequency error missed at two crossings, 1.49% at ff_85C_1v98 with 1.62 V and 1.09% at ss_n40C_1v62 with low passives, as it had on the schematic of commit 12d7561 (1.33% and 1.01%); the cause and the fix are in the design failures (Bias).
 
 ## Phase noise
 
@@ -166,9 +166,9 @@ The check of the shared path that the design review asks for (R1) was run outsid
 
 ## Bias
 
-The host's 10 uA enters MNR (8/2 diode). MNA copies 40 uA into the PMOS mirror branch, eight 4/1 units under eight 8/0.35 cascodes, and MNK 20 uA into the cascode gate diode MPK (2 x 2.4/1). The larger branch currents give the DAC gate lines four and two times the gm of the first cut, so they recover quickly from the kick of enable. The DAC gate line vbpraw is low-passed into vbp by four res_high_po_0p35 segments (about 400 kOhm) and CF (1.9 pF to vss). Both gate capacitors go to vss, so that a supply ramp leaves the gates low and the diodes start hard.
+The host's 10 uA enters MNR (8/2 diode). MNA copies 80 uA into the PMOS mirror branch, sixteen 4/1 units under sixteen 8/0.35 cascodes, and MNK 20 uA into the cascode gate diode MPK (2 x 2.4/1). The larger branch currents give the DAC gate lines eight and two times the gm of the first cut, so they recover quickly from the kick of enable. The DAC gate line vbpraw is low-passed into vbp by four res_high_po_0p35 segments (about 400 kOhm) and CF (1.9 pF to vss). Both gate capacitors go to vss, so that a supply ramp leaves the gates low and the diodes start hard.
 
-The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 290 fF) keeps the filter bypassed for about 50 ns after en, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
+The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 395 fF) keeps the filter bypassed for 50 to 74 ns after en (61 ns at tt_27C_1v80; its threshold follows the supply, so the hold is shortest at 1.62 V), by when the line is within 0.2 mV of the diode, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
 
 | Figure (startup (CI 50b721a), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|

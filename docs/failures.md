@@ -104,6 +104,8 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Frequency error after enable.** With the mirror branch at 10 uA and no bias filter the ring ran 1.3 to 1.8% away from its steady frequency at 50 ns, because the DAC gate line, kicked 26 mV low at enable, recovered with a time constant near 20 ns (startup, working copies at tt, ss and ff). With the filter back and its bypass held by the second timer, a 1/0.15 bypass left the filtered line 4.8 mV below the diode when it opened, and the ring then ran 3.1% fast at ff_85C_1v98 for the rest of the run (startup). Fix: a 40 uA mirror branch, a 20 uA cascode gate branch, and a bypass of 6/0.15 and 12/0.15 with half-size dummies, which gives 0.78 to 0.99% (startup (CI bdbb1cf)).
 
+**Frequency error after enable at the low-supply crossing.** On the drawn core the startup bench gave 1.49% at ff_85C_1v98 with 1.62 V and 1.09% at ss_n40C_1v62 with low resistance and capacitance (startup, `signoff sim` and `tools/passive_crossing.py` on commit 240e88b). A 300 ns study deck made from the startup run at ff_85C_1v98 with 1.62 V showed the cause: the hold timer's threshold follows the supply, so at 1.62 V the bias filter's bypass opened 35 ns after en, while the DAC gate line, loaded by the filter capacitor and every DAC gate and brought back from the enable kick by the gm of the 40 uA branch, was still 2.0 mV short of its settled value. The filter then held that offset for microseconds, and the ring ran 1.45% fast from 50 to 90 ns and 1.25% fast at 300 ns. At tt_27C_1v80 the same mechanism left 0.8 mV and 0.7 to 0.9%. A 395 fF hold timer alone (290 fF before) gave 0.78% at the low-supply crossing and 0.75% at ss. Fix: the hold timer of 395 fF and a mirror branch of 80 uA into sixteen DAC units and cascodes, the same current density with twice the gm. The line is then within 0.05 to 0.2 mV of the diode when the bypass opens 50 to 74 ns after en, and the error is at most 0.75% at every crossing (docs/design.md, The crossings), for 41 uA more supply current at tt_27C_1v80 (2.354 against 2.313 mA, osc).
+
 ## Benches
 
 **Simulation too slow.** With a 2 ps step a 16 ns run took 32 CPU seconds, twice the 1 s per ns of the plan, because the step bounds ngspice's largest time step. Fix: a 10 ps step, which moved frequency by 0.006 MHz and every spacing by less than 0.005 degrees at code 10 (osc, tt_27C_1v80), and runs 2.9 times faster.
