@@ -98,7 +98,6 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | tests/ | pytest on synthetic waveforms, tests/cases and tests/faults |
 | tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout pictures |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| docs/ | design notes, drawn core, design failures, pictures of the layout |
-| doc/design_review.rst | design review table |
+| docs/ | design notes, design review, drawn core, design failures, pictures of the layout |
 
 The schematics are generated files: `xschem/generate.py` writes each `.sch` and `.sym` from its table in `xschem/cells`, and both are committed. Netlists, the GDS, waveforms and run folders go to `build/` and are never committed.
