@@ -26,6 +26,23 @@ build/netlists/%.spice: xschem/cells/%.py $(CELL_HELPERS) $(SCHEMATIC_TOOLS)
 		-o $(@D) -N $(@F) xschem/$*.sch
 	$(PYTHON) xschem/check_netlist.py $< $@
 
+# Python environment of the benches. signoff starts every bench with the
+# python3 found on PATH, and the sign-off targets put build/venv/bin first.
+# The editable install of aucro picks up edits without a reinstall.
+VENV := build/venv
+VENV_PYTHON := $(VENV)/bin/python
+SIGNOFF := PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff
+
+.PHONY: venv
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install -q --upgrade pip
+	$(VENV_PYTHON) -m pip install -q pytest
+	$(VENV_PYTHON) -m pip install -q -e .
+	@touch $@
+
 # drawn core
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -58,8 +75,8 @@ node-caps: build/extracted/aucro_core.spice
 
 # the drawn core on its own: DRC, LVS, the core row and the layout fault
 .PHONY: core-signoff
-core-signoff: netlists layout
-	signoff run signoff/aucro_core.toml
+core-signoff: venv netlists layout
+	$(SIGNOFF) run signoff/aucro_core.toml
 
 .PHONY: png
 png: docs/aucro_core.png docs/aucro_core_bus.png
@@ -76,44 +93,44 @@ docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
 SIGNOFF_CONFIG := signoff/aucro.toml
 
 .PHONY: osc headroom park crossing static sensitivity modulation mismatch200 test check
-osc: netlists extraction
-	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
+osc: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
 # largest DAC currents at the slow, cold, low-supply corner
-headroom: netlists
-	signoff sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --schematic --out build/signoff/headroom
+headroom: venv netlists
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) headroom --corner ss_n40C_1v62 --samples 0 --schematic --out build/signoff/headroom
 
 # ring parked with iref open
-park: netlists extraction
-	signoff sim $(SIGNOFF_CONFIG) park --corner tt_27C_1v80 --samples 0 --out build/signoff/park
+park: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) park --corner tt_27C_1v80 --samples 0 --out build/signoff/park
 
 # stacks that drive n1, at its crossings, at every corner
-crossing: netlists
-	signoff sim $(SIGNOFF_CONFIG) crossing --samples 0 --schematic -j 3 --out build/signoff/crossing
+crossing: venv netlists
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) crossing --samples 0 --schematic -j 3 --out build/signoff/crossing
 
 # the static latched pattern with run high, coarse 31 and fine 15
-static: netlists extraction
-	signoff sim $(SIGNOFF_CONFIG) static --corner tt_27C_1v80 --samples 0 --out build/signoff/static
+static: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) static --corner tt_27C_1v80 --samples 0 --out build/signoff/static
 
 # 10 mV threshold steps in stage 0 of the core and in the buffer of ph0
 # (outside CI)
-sensitivity: netlists
-	signoff sim $(SIGNOFF_CONFIG) sensitivity --corner tt_27C_1v80 --samples 0 --schematic --out build/signoff/sensitivity
+sensitivity: venv netlists
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) sensitivity --corner tt_27C_1v80 --samples 0 --schematic --out build/signoff/sensitivity
 
 # 0.1% of iref at 1 MHz against the pushing gain (outside CI)
-modulation: netlists extraction
-	signoff sim $(SIGNOFF_CONFIG) modulation --corner tt_27C_1v80 --samples 0 --out build/signoff/modulation
+modulation: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) modulation --corner tt_27C_1v80 --samples 0 --out build/signoff/modulation
 
 # the osc bench over 200 mismatch samples (outside CI)
-mismatch200: netlists extraction
-	signoff sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
+mismatch200: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
 
-test:
-	$(PYTHON) -m pytest -q tests
+test: venv
+	$(VENV_PYTHON) -m pytest -q tests
 
 # the whole check of CI; signoff runs only benches that a row reads, so the
 # park, headroom, crossing and static benches are run here
 check: netlists layout extraction test park headroom crossing static
-	@status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
-	signoff run signoff/aucro_core.toml || status=$$?; \
+	@status=0; $(SIGNOFF) run $(SIGNOFF_CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/aucro_core.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -12,7 +12,11 @@ from .phases import measure_phases, phase_vectors
 from .printed import format_values
 from .wrdata import read_wrdata
 
-ROOT = Path(__file__).resolve().parent.parent
+# signoff starts every command bench in the project's root, and the benches of
+# a fault in the root of its patched copy. The top level and the bench folder
+# are taken from there and not from the installed package, which would miss a
+# patched top level.
+ROOT = Path.cwd()
 TOP_LEVEL = ROOT / "spice" / "aucro.spice"
 PARAM_LINE = re.compile(r"^\* bench parameters\n\.param\s+", re.MULTILINE)
 NGSPICE_ERRORS = re.compile(r"(?im)^.*\b(error|fatal|aborted|doAnalyses|could not find|no such)\b.*$")

@@ -7,12 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.errors import MeasurementError  # noqa: E402
-from aucro.phases import PHASES, measure_phases  # noqa: E402
-from aucro.printed import format_values  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.errors import MeasurementError
+from aucro.phases import PHASES, measure_phases
+from aucro.printed import format_values
+from aucro.wrdata import read_wrdata
 
 START_S = 12e-9
 NODES = [f"v(n{i})" for i in range(PHASES)]

@@ -6,13 +6,11 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values  # noqa: E402
-from aucro.edges import falling_edges, rising_edges  # noqa: E402
-from aucro.netlist import channel_chains  # noqa: E402
-from aucro.trim import FINE_MID, search_coarse  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values
+from aucro.edges import falling_edges, rising_edges
+from aucro.netlist import channel_chains
+from aucro.trim import FINE_MID, search_coarse
+from aucro.wrdata import read_wrdata
 
 DECK = Path(__file__).with_name("crossing.sp")
 OSC = Path(__file__).with_name("osc.sp")

@@ -5,10 +5,8 @@ import re
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values  # noqa: E402
-from aucro.printed import parse_values  # noqa: E402
+from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values
+from aucro.printed import parse_values
 
 DECK = Path(__file__).with_name("headroom.sp")
 

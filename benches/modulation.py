@@ -4,15 +4,13 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import compose, cpu_seconds, main, run, simulate, trim_values  # noqa: E402
-from aucro.edges import rising_edges  # noqa: E402
-from aucro.noise import modulation_depth  # noqa: E402
-from aucro.printed import parse_values  # noqa: E402
-from aucro.pushing import LINES, line_gains, mix_weights  # noqa: E402
-from aucro.trim import FINE_MID, search_coarse  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.bench import compose, cpu_seconds, main, run, simulate, trim_values
+from aucro.edges import rising_edges
+from aucro.noise import modulation_depth
+from aucro.printed import parse_values
+from aucro.pushing import LINES, line_gains, mix_weights
+from aucro.trim import FINE_MID, search_coarse
+from aucro.wrdata import read_wrdata
 
 BENCHES = Path(__file__).resolve().parent
 OSC = BENCHES / "osc.sp"

@@ -5,10 +5,8 @@ import math
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
-from aucro.trim import FINE_MID, search_coarse  # noqa: E402
+from aucro.bench import cpu_seconds, main, phases, simulate, trim_values
+from aucro.trim import FINE_MID, search_coarse
 
 DECK = Path(__file__).with_name("osc.sp")
 FINAL_NS = 30

@@ -6,11 +6,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import BenchError, cpu_seconds, main, simulate  # noqa: E402
-from aucro.phases import phase_vectors  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.bench import BenchError, cpu_seconds, main, simulate
+from aucro.phases import phase_vectors
+from aucro.wrdata import read_wrdata
 
 DECK = Path(__file__).with_name("park.sp")
 RING = [f"v(xdut.n{i})" for i in range(8)]

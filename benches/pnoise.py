@@ -7,19 +7,17 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import (BenchError, compose, cpu_seconds, main, phases,  # noqa: E402
+from aucro.bench import (BenchError, compose, cpu_seconds, main, phases,
                          run, simulate, trim_values)
-from aucro.edges import rising_edges  # noqa: E402
-from aucro.noise import (channel_devices, contributors, history_step, injected_charge,  # noqa: E402
+from aucro.edges import rising_edges
+from aucro.noise import (channel_devices, contributors, history_step, injected_charge,
                          mean_phase_shift, noise_sources, phase_per_charge, read_noise_raw,
                          ring_term_dbc, shared_term_dbc, total_dbc)
-from aucro.phases import phase_vectors  # noqa: E402
-from aucro.printed import parse_values  # noqa: E402
-from aucro.pushing import LINES, line_gains, mix_weights  # noqa: E402
-from aucro.trim import FINE_MID, search_coarse  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.phases import phase_vectors
+from aucro.printed import parse_values
+from aucro.pushing import LINES, line_gains, mix_weights
+from aucro.trim import FINE_MID, search_coarse
+from aucro.wrdata import read_wrdata
 
 BENCHES = Path(__file__).resolve().parent
 OSC = BENCHES / "osc.sp"

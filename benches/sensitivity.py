@@ -9,11 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import TOP_LEVEL, cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
-from aucro.netlist import copy_subckt, mos_devices, step_threshold, use_subckt  # noqa: E402
-from aucro.trim import FINE_MID, search_coarse  # noqa: E402
+from aucro.bench import TOP_LEVEL, cpu_seconds, main, phases, simulate, trim_values
+from aucro.netlist import copy_subckt, mos_devices, step_threshold, use_subckt
+from aucro.trim import FINE_MID, search_coarse
 
 DECK = Path(__file__).with_name("osc.sp")
 RUN_NS = 30

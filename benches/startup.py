@@ -6,12 +6,10 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import BenchError, cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
-from aucro.phases import measure_phases, phase_vectors  # noqa: E402
-from aucro.settle import cycle_frequency_error_pct, settle_time_ns  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.bench import BenchError, cpu_seconds, main, phases, simulate, trim_values
+from aucro.phases import measure_phases, phase_vectors
+from aucro.settle import cycle_frequency_error_pct, settle_time_ns
+from aucro.wrdata import read_wrdata
 
 DECK = Path(__file__).with_name("startup.sp")
 OSC = Path(__file__).with_name("osc.sp")

@@ -6,10 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import BenchError, cpu_seconds, main, simulate  # noqa: E402
-from aucro.wrdata import read_wrdata  # noqa: E402
+from aucro.bench import BenchError, cpu_seconds, main, simulate
+from aucro.wrdata import read_wrdata
 
 DECK = Path(__file__).with_name("static.sp")
 RING = [f"v(xdut.n{k})" for k in range(8)]

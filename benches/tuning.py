@@ -4,9 +4,7 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-
-from aucro.bench import cpu_seconds, main, phases, simulate, trim_values  # noqa: E402
+from aucro.bench import cpu_seconds, main, phases, simulate, trim_values
 
 DECK = Path(__file__).with_name("osc.sp")
 START_NS = 8

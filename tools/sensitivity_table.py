@@ -6,12 +6,9 @@ import re
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from aucro.mismatch import spacing_sigma_deg, threshold_sigma_mv, total_deg  # noqa: E402
-from aucro.netlist import subckt_text  # noqa: E402
-from aucro.printed import parse_values  # noqa: E402
+from aucro.mismatch import spacing_sigma_deg, threshold_sigma_mv, total_deg
+from aucro.netlist import subckt_text
+from aucro.printed import parse_values
 
 STEP_MV = 10.0
 CELLS = {"core": "aucro_core", "buf": "aucro_buf"}

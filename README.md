@@ -68,6 +68,7 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 
 | Target | What it runs |
 |---|---|
+| `make venv` | build/venv, the Python environment of the benches, with pytest and the aucro package |
 | `make netlists`, `make layout`, `make test` | cell netlists, build/gds/aucro_core.gds, pytest |
 | `make headroom` | Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0 and 15, with the ring nodes at mid-supply, on the schematic |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`), and build/pex/aucro_core.spice with its parallel fingers merged by `tools/merge_fingers.py`, which the whole-IP benches simulate |
@@ -79,6 +80,13 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | `make mismatch200` | the osc bench over 200 mismatch samples (outside CI) |
 | `make modulation` | 0.1% of iref at 1 MHz against the pushing gain (outside CI) |
 | `make png` | the pictures of the drawn core in docs/ |
+
+The benches import the aucro package, and signoff starts each of them as `python3 benches/NAME.py` with the PATH it was given. `make venv` installs the package into build/venv as an editable install, so edits to aucro/ take effect without a reinstall, and every target that runs pytest or signoff builds that environment first and runs in it. To run `signoff sim` or a tool by hand, do the same:
+
+```
+make venv
+export PATH="$PWD/build/venv/bin:$PATH"
+```
 
 `tools/passive_crossing.py` reruns a bench with the resistors and capacitors of the other process extreme, and `tools/sensitivity_table.py` turns a sensitivity run into the table of the design notes.
 
