@@ -1,4 +1,4 @@
-"""Waveform measurements for the AUCRO eight-phase ring oscillator."""
+"""Waveform measurements and bench harness of the AUCRO eight-phase ring oscillator."""
 
 from .errors import MeasurementError
 

@@ -26,6 +26,13 @@ def measure_file(path, vdd, start=0.0, cycles=None, current=None, current_sign=-
     )
 
 
+def phases(output, vdd, start, current=None, min_cycles=3):
+    """measure_phases of ph0..ph7 in a bench's wrdata file, start in s."""
+    time, columns = read_wrdata(output, phase_vectors() + ([current] if current else []))
+    return measure_phases(time, [columns[name] for name in phase_vectors()], vdd, start=start,
+                          current=columns[current] if current else None, min_cycles=min_cycles)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python -m aucro.measure",

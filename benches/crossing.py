@@ -7,9 +7,9 @@ from pathlib import Path
 import numpy as np
 
 from aucro.bench import BenchError, compose, cpu_seconds, main, run, trim_values
+from aucro.bench.trim import FINE_MID, search_coarse
 from aucro.edges import falling_edges, rising_edges
 from aucro.netlist import channel_chains
-from aucro.trim import FINE_MID, search_coarse
 from aucro.wrdata import read_wrdata
 
 DECK = Path(__file__).with_name("crossing.sp")

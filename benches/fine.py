@@ -4,8 +4,9 @@
 import sys
 from pathlib import Path
 
-from aucro.bench import cpu_seconds, main, phases, simulate, trim_values
-from aucro.trim import FINE_MID, search_coarse
+from aucro.bench import cpu_seconds, main, simulate, trim_values
+from aucro.bench.trim import FINE_MID, search_coarse
+from aucro.measure import phases
 
 DECK = Path(__file__).with_name("osc.sp")
 RUN_NS = 24

@@ -5,11 +5,11 @@ import sys
 from pathlib import Path
 
 from aucro.bench import compose, cpu_seconds, main, run, simulate, trim_values
+from aucro.bench.pushing import LINES, line_gains, mix_weights
+from aucro.bench.trim import FINE_MID, search_coarse
 from aucro.edges import rising_edges
 from aucro.noise import modulation_depth
 from aucro.printed import parse_values
-from aucro.pushing import LINES, line_gains, mix_weights
-from aucro.trim import FINE_MID, search_coarse
 from aucro.wrdata import read_wrdata
 
 BENCHES = Path(__file__).resolve().parent

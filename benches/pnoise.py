@@ -7,16 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from aucro.bench import (BenchError, compose, cpu_seconds, main, phases,
-                         run, simulate, trim_values)
+from aucro.bench import BenchError, compose, cpu_seconds, main, run, simulate, trim_values
+from aucro.bench.pushing import LINES, line_gains, mix_weights
+from aucro.bench.trim import FINE_MID, search_coarse
 from aucro.edges import rising_edges
+from aucro.measure import phases
 from aucro.noise import (channel_devices, contributors, history_step, injected_charge,
                          mean_phase_shift, noise_sources, phase_per_charge, read_noise_raw,
                          ring_term_dbc, shared_term_dbc, total_dbc)
 from aucro.phases import phase_vectors
 from aucro.printed import parse_values
-from aucro.pushing import LINES, line_gains, mix_weights
-from aucro.trim import FINE_MID, search_coarse
 from aucro.wrdata import read_wrdata
 
 BENCHES = Path(__file__).resolve().parent

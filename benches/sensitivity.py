@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from aucro.bench import TOP_LEVEL, cpu_seconds, main, phases, simulate, trim_values
+from aucro.bench import TOP_LEVEL, cpu_seconds, main, simulate, trim_values
+from aucro.bench.trim import FINE_MID, search_coarse
+from aucro.measure import phases
 from aucro.netlist import copy_subckt, mos_devices, step_threshold, use_subckt
-from aucro.trim import FINE_MID, search_coarse
 
 DECK = Path(__file__).with_name("osc.sp")
 RUN_NS = 30

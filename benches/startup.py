@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from aucro.bench import BenchError, cpu_seconds, main, phases, simulate, trim_values
+from aucro.bench import BenchError, cpu_seconds, main, simulate, trim_values
+from aucro.measure import phases
 from aucro.phases import measure_phases, phase_vectors
 from aucro.settle import cycle_frequency_error_pct, settle_time_ns
 from aucro.wrdata import read_wrdata

@@ -4,7 +4,8 @@
 import sys
 from pathlib import Path
 
-from aucro.bench import cpu_seconds, main, phases, simulate, trim_values
+from aucro.bench import cpu_seconds, main, simulate, trim_values
+from aucro.measure import phases
 
 DECK = Path(__file__).with_name("osc.sp")
 START_NS = 8

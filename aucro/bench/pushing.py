@@ -15,9 +15,10 @@ is left of g. Each line's share w_L = g_L / g weights that line in the mix
 whose noise and 1 MHz response give the shared term.
 """
 
-from .bench import BenchError, compose, phases, run, simulate
-from .noise import pushing_gain
-from .printed import parse_values
+from ..measure import phases
+from ..noise import pushing_gain
+from ..printed import parse_values
+from . import BenchError, compose, run, simulate
 
 LINES = ("n", "p", "f")
 SOURCES = {"p": "ilinep", "f": "ilinef"}

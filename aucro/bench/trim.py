@@ -1,9 +1,9 @@
 """Trim search of the coarse code at fine code 8, shared by the benches."""
 
-from .bench import simulate, trim_values
-from .phases import output_frequency_mhz
-from .wrdata import read_wrdata
-from .search import search_code
+from ..phases import output_frequency_mhz
+from ..search import search_code
+from ..wrdata import read_wrdata
+from . import simulate, trim_values
 
 TARGET_MHZ = 300.0
 FINE_MID = 8

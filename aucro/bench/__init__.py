@@ -1,4 +1,4 @@
-"""Run the AUCRO bench decks under signoff's header and cell netlist."""
+"""Bench harness: the AUCRO decks composed and run under signoff's header and cell netlist."""
 
 import os
 import re
@@ -7,10 +7,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .errors import MeasurementError
-from .phases import measure_phases, phase_vectors
-from .printed import format_values
-from .wrdata import read_wrdata
+from ..errors import MeasurementError
+from ..printed import format_values
 
 # signoff starts every command bench in the project's root, and the benches of
 # a fault in the root of its patched copy. The top level and the bench folder
@@ -112,12 +110,6 @@ def trim_values(coarse, fine):
     values = {f"c{k}": bit for k, bit in enumerate(code_bits(coarse, 5).values())}
     values.update({f"f{k}": bit for k, bit in enumerate(code_bits(fine, 4).values())})
     return values
-
-
-def phases(output, vdd, start, current=None, min_cycles=3):
-    time, columns = read_wrdata(output, phase_vectors() + ([current] if current else []))
-    return measure_phases(time, [columns[name] for name in phase_vectors()], vdd, start=start,
-                          current=columns[current] if current else None, min_cycles=min_cycles)
 
 
 def cpu_seconds():

@@ -102,7 +102,8 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | spice/aucro.spice | hand-written top level with the eight buffers and the wire loads outside the drawn core |
 | layout/aucro_core.tcl | Magic script of the drawn core |
 | benches/ | ngspice decks and their scripts, one bench each |
-| aucro/ | Python measurement package (phases, trim search, start-up, phase-noise estimate, netlist edits) |
+| aucro/ | Python package of measurements (phases, start-up, phase-noise estimate, netlist edits) and, in aucro/bench, the bench harness with the trim search and the pushing gains |
+| pyproject.toml | the aucro package for pip |
 | tests/ | pytest on synthetic waveforms, tests/cases and tests/faults |
 | tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout pictures |
 | signoff/ | sign-off configurations, locked limits, pending list |

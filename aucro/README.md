@@ -63,3 +63,11 @@ We take en to rise at t = 0 (`--enable-ns` moves it). `settle_ns` runs from ther
 with S_i the noise current of one starved stage and S_I that of the shared bias, both in A^2/Hz, and fm the offset (1 MHz). `pushing_gain` takes the gain from two runs at I(1 - e) and I(1 + e).
 
 `aucro.printed.parse_values` reads `name = number` lines such as ngspice `print` output, and fails on a missing name or a garbled number.
+
+## Bench harness
+
+`aucro.bench` is the part of the package that runs ngspice, and no measurement module imports it. A bench script hands its body to `main`, which reads signoff's variables (`SIGNOFF_HEADER`, `SIGNOFF_NETLIST`, `SIGNOFF_DIR`, `SIGNOFF_VDD`) into an `Environment`, calls the body and prints the figures it returns as `name = number` lines. On any failure it prints one error line instead and exits with status 1. `compose` writes a deck from a template in benches/ with the header, the cell netlist and spice/aucro.spice included and its `* bench parameters` line set, `run` runs a deck in ngspice batch mode and fails on any error in its log, and `simulate` does both. `trim_values` turns a coarse and a fine code into the deck parameters `c0` to `c4` and `f0` to `f3`.
+
+The top level and the bench folder are found from the folder the bench starts in, which signoff makes the project's root (or the root of a fault's patched copy), and not from where the package is installed.
+
+Two procedures that several benches share run simulations of their own, so they sit in the harness too. `aucro.bench.trim.search_coarse` finds the coarse code nearest 300 MHz at fine code 8 with `search_code`, and `aucro.bench.pushing` measures the pushing gain of each gate line for the phase-noise and modulation benches. `aucro.measure.phases` measures ph0 to ph7 in the wrdata file of a bench run.
