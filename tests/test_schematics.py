@@ -14,10 +14,13 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 GENERATOR = ROOT / "xschem" / "generate.py"
 RCFILE = ROOT / "xschem" / "xschemrc"
+CELLS = ROOT / "xschem" / "cells"
+SVG_TOOL = ROOT / "tools" / "schematic_svg.py"
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+KIT_SYMBOLS = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "xschem"
 MODEL_LIBRARY = Path(PDK_ROOT) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
-GOOD_CASES = ["schematic_inverter", "schematic_ladder"]
+GOOD_CASES = ["schematic_inverter", "schematic_ladder", "schematic_groups"]
 
 # Terminal order on the instance line. The kit resistor symbol lists its M
 # pin before P, so the resistor lines start with the m net.
@@ -277,3 +280,101 @@ def test_make_netlists(tmp_path):
     result = subprocess.run([make, "netlists"], cwd=tmp_path, capture_output=True, text=True, env=environment)
     assert result.returncode != 0
     assert "unknown model" in result.stderr
+
+
+def drawn(schematic):
+    """Device pin points, wire ends and labels of a generated schematic."""
+    text = schematic.read_text()
+    pins = []
+    for symbol, x, y, body in re.findall(r"^C \{(sky130_fd_pr/\w+\.sym)\} (\S+) (\S+) 0 0 \{(.*?)\}$", text, re.M):
+        name = re.search(r"name=(\w+)", body).group(1)
+        for px1, py1, px2, py2 in re.findall(r"^B 5 (\S+) (\S+) (\S+) (\S+) \{name=",
+                                             (KIT_SYMBOLS / symbol).read_text(), re.M):
+            pins.append((name, float(x) + (float(px1) + float(px2)) / 2, float(y) + (float(py1) + float(py2)) / 2))
+    ends = set()
+    for x1, y1, x2, y2 in re.findall(r"^N (\S+) (\S+) (\S+) (\S+) ", text, re.M):
+        ends |= {(float(x1), float(y1)), (float(x2), float(y2))}
+    labels = re.findall(r"^C \{lab_pin\.sym\} .* lab=(\w+)\}$", text, re.M)
+    return pins, ends, labels
+
+
+def group_nets(table):
+    """Nets that a table's groups share with another group."""
+    owners = {}
+    groups = getattr(table, "GROUPS", None) or [dict(columns=[[d["name"] for d in table.DEVICES]])]
+    devices = {device["name"]: device for device in table.DEVICES}
+    for index, group in enumerate(groups):
+        for name in (name for column in group["columns"] for name in column if name):
+            for key, net in devices[name].items():
+                if key in ("d", "g", "s", "b", "p", "m", "c0", "c1"):
+                    owners.setdefault(net, set()).add(index)
+    return {net for net, found in owners.items() if len(found) > 1}
+
+
+def test_groups_are_wired_and_labelled_between_groups(tmp_path):
+    table = load(CASES / "schematic_groups.py")
+    assert generate(tmp_path, CASES / "schematic_groups.py").returncode == 0
+    schematic = tmp_path / "schematic_groups.sch"
+    pins, ends, labels = drawn(schematic)
+    assert all((x, y) in ends for _, x, y in pins)
+    ports = {net for net, _ in table.PINS}
+    assert set(labels) <= ports | {"mid"}
+    assert labels.count("mid") == 2
+
+    # internal nets are named on their wire, not labelled
+    text = schematic.read_text()
+    assert re.search(r"^C \{lab_wire\.sym\} .* lab=foot\}$", text, re.M)
+    for title in ("First inverter", "Second inverter"):
+        assert f"T {{{title}}}" in text
+    assert "second pull-up" not in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('["M3", "M4", "M5"]', '["M3", "M4"]', "M5 are in no group"),
+    ('["M3", "M4", "M5"]', '["M3", "M4", "M5", "M1"]', "M1 is placed twice"),
+    ('["M3", "M4", "M5"]', '["M3", "M4", "M5", "M9"]', "unknown device 'M9'"),
+    ('why=False', 'why="some"', "has why 'some'"),
+])
+def test_group_errors(tmp_path, old, new, message):
+    text = (CASES / "schematic_groups.py").read_text()
+    assert old in text
+    table = tmp_path / "schematic_groups.py"
+    table.write_text(text.replace(old, new, 1))
+    result = generate(tmp_path / "out", table)
+    assert result.returncode != 0
+    assert message in result.stderr
+
+
+CELL_TABLES = sorted(path for path in CELLS.glob("*.py") if not path.name.startswith("_"))
+
+
+@pytest.mark.parametrize("path", CELL_TABLES, ids=lambda path: path.stem)
+def test_cell_schematic_is_current_and_wired(path, tmp_path):
+    assert generate(tmp_path, path).returncode == 0
+    committed = ROOT / "xschem" / f"{path.stem}.sch"
+    assert (tmp_path / committed.name).read_text() == committed.read_text(), "run xschem/generate.py"
+
+    sys.path.insert(0, str(CELLS))
+    try:
+        table = load(path)
+    finally:
+        sys.path.remove(str(CELLS))
+    pins, ends, labels = drawn(committed)
+    loose = [name for name, x, y in pins if (x, y) not in ends]
+    assert not loose, f"pins with no wire: {loose[:5]}"
+    assert set(labels) <= {net for net, _ in table.PINS} | group_nets(table)
+
+
+def test_svg_export(tmp_path):
+    assert generate(tmp_path, CASES / "schematic_inverter.py").returncode == 0
+    home = tmp_path / "home"
+    home.mkdir()
+    svg = tmp_path / "inverter.svg"
+    result = subprocess.run([sys.executable, str(SVG_TOOL), str(tmp_path / "schematic_inverter.sch"), str(svg)],
+                            capture_output=True, text=True, timeout=300,
+                            env=dict(os.environ, HOME=str(home), PDK_ROOT=PDK_ROOT))
+    assert result.returncode == 0, result.stdout + result.stderr
+    text = svg.read_text()
+    assert text.startswith("<svg ")
+    assert "Generated by tools/schematic_svg.py" in text.splitlines()[1]
+    assert ">schematic_inverter<" in text

@@ -87,3 +87,16 @@ DEVICES += (
     + inverter("TH2", "timer2", "holding", 0.42, 0.42, "hold threshold, long to limit crowbar current", length=0.5)
     + inverter("HB", "holding", "holdingb", 1.0, 2.0, "bypass PMOS gate")
 )
+
+# schematic placement
+GROUPS = [
+    dict(title="Reference and PMOS mirror branch",
+         columns=[["MNR"], ["MPA", "MPAC", "MNA"], ["MPK", "MNK"], ["CK"]]),
+    dict(title="Gate line filter and held bypass",
+         columns=[["RF0", "RF1", "RF2", "RF3", "CF"], ["MNBY", "MNBYD"], ["MPBY"], ["MPBYD"]]),
+    dict(title="Enable", row=1, columns=[["MPE", "MNE"], ["MPON", "MNON"]]),
+    dict(title="Start-up timer", row=1,
+         columns=[["MPT", "MPTS", "MNTR"], ["CT"], ["MPTH", "MNTH"], ["MPRN", "MNRN"], ["MPRB", "MNRB"]]),
+    dict(title="Filter hold timer", row=1,
+         columns=[["MPT2", "MPTS2", "MNTR2"], ["CT2"], ["MPTH2", "MNTH2"], ["MPHB", "MNHB"]]),
+]

@@ -50,3 +50,11 @@ DEVICES = (
         nmos("MN3D", "vss", "c", "vss", **DRIVER_N, why="dummy driver gate, equal load on c and d"),
     ]
 )
+
+# schematic placement
+GROUPS = [
+    dict(title="Input inverters", columns=[["MP1A", "MN1A"], ["MP1B", "MN1B"]]),
+    dict(title="Second level and cross-couple",
+         columns=[["MP2C", "MN2C"], ["MPYC", "MNYC"], ["MPYD", "MNYD"], ["MP2D", "MN2D"]]),
+    dict(title="Driver and its dummy", columns=[["MP3", "MN3"], ["MP3D", "MN3D"]]),
+]

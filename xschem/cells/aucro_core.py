@@ -147,3 +147,21 @@ for i in range(8):
         nfet(f"MNP{i}", f"n{i}", "vss" if high else "runb", "vss", dict(W=0.42, L=0.15),
              "park pull-down, minimum, stages are off while parked"),
     ]
+
+# schematic placement
+GROUPS = [
+    dict(title="Coarse and fine references", columns=[["MPDC", "MNMC"], ["MNDC"], ["MNDF"]]),
+    dict(title="Bypass hold-off", columns=[["MPH", "MNH"], ["CH"], ["MPHB", "MNHB"], ["MPHC", "MNHC"]]),
+    dict(title="PMOS gate-line filter and bypass", why=5,
+         columns=[["MNBYVPC", "MNDYVPC"], ["MPBYVPC"], ["MPDYVPC"], ["CVPC"]]
+         + [[f"RVPC{k}" for k in range(start, start + 5)] for start in range(0, FILTER_SEGMENTS, 5)]),
+]
+GROUPS += [dict(title=f"Loop stage {i}, n{i} to n{(i + 1) % 8}", row=1, why=i == 0,
+                columns=[[f"MPW{i}", f"MPI{i}", f"MPS{i}", f"MNS{i}", f"MNI{i}", f"MNW{i}"]])
+           for i in range(8)]
+GROUPS += [dict(title=f"Latch pair n{i} and n{i + 4}", row=2, why=i == 0,
+                columns=[column for j in (i, i + 4) for column in (
+                    [f"MPL{j}", f"MPLC{j}", f"MNLC{j}", f"MNL{j}"], [None, None, f"MNLF{j}"])])
+           for i in range(4)]
+GROUPS += [dict(title="Park devices", row=1, why=1,
+                columns=[[f"MPP{i}", f"MNP{i}"] for i in range(8)])]

@@ -44,3 +44,13 @@ for k in range(BITS):
         pmos(f"MPD{k}G", f"dump{k}", f"f{k}", "vdd", 0.42, 0.15, why="gate pull-up, minimum, the bits are static"),
     ]
     DEVICES += inverter(f"INV{k}", f"f{k}", f"bar{k}", 0.42, 0.84, "bit inverter, minimum, the bits are static")
+
+# schematic placement
+GROUPS = [
+    dict(title="Base", columns=[["MPB", "MPBC"]]),
+    dict(title="Output and dump switches", columns=[["MPON"], ["MNON"], ["MNDUMP"]]),
+]
+GROUPS += [dict(title=f"Bit {k}", row=1,
+                columns=[[f"MPU{k}", f"MPO{k}"], [None, f"MPD{k}"], [f"MPO{k}G", f"MNO{k}"],
+                         [f"MPD{k}G", f"MND{k}"], [f"MPINV{k}", f"MNINV{k}"]])
+           for k in range(BITS)]

@@ -38,3 +38,11 @@ for k in range(BITS):
         pmos(f"MPG{k}", f"gate{k}", f"c{k}", "vdd", 0.42, 0.15,
              why="gate pull-up, minimum, the bits are static"),
     ]
+
+# schematic placement
+GROUPS = [
+    dict(title="Base", columns=[["MPB", "MPBC"]]),
+    dict(title="Output switch", columns=[["MPON"], ["MNON"]]),
+]
+GROUPS += [dict(title=f"Bit {k}", row=1, columns=[[f"MPU{k}", f"MPC{k}"], [f"MPG{k}", f"MNG{k}"]])
+           for k in range(BITS)]

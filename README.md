@@ -79,6 +79,7 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | `make mismatch200` | the osc bench over 200 mismatch samples (outside CI) |
 | `make modulation` | 0.1% of iref at 1 MHz against the pushing gain (outside CI) |
 | `make png` | the pictures of the drawn core in docs/ |
+| `make svg` | the pictures of the core and bias schematics in docs/, from xschem's SVG export |
 
 `tools/passive_crossing.py` reruns a bench with the resistors and capacitors of the other process extreme, and `tools/sensitivity_table.py` turns a sensitivity run into the table of the design notes.
 
@@ -96,9 +97,9 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | benches/ | ngspice decks and their scripts, one bench each |
 | aucro/ | Python measurement package (phases, trim search, start-up, phase-noise estimate, netlist edits) |
 | tests/ | pytest on synthetic waveforms, tests/cases and tests/faults |
-| tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout pictures |
+| tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout and schematic pictures |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| docs/ | design notes, drawn core, design failures, pictures of the layout |
+| docs/ | design notes, drawn core, design failures, pictures of the layout and of the core and bias schematics |
 | doc/design_review.rst | design review table |
 
 The schematics are generated files: `xschem/generate.py` writes each `.sch` and `.sym` from its table in `xschem/cells`, and both are committed. Netlists, the GDS, waveforms and run folders go to `build/` and are never committed.
