@@ -80,6 +80,7 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | `make mismatch200` | the osc bench over 200 mismatch samples (outside CI) |
 | `make modulation` | 0.1% of iref at 1 MHz against the pushing gain (outside CI) |
 | `make png` | the pictures of the drawn core in docs/ |
+| `make svg` | the pictures of the core and bias schematics in docs/, from xschem's SVG export |
 
 The benches import the aucro package, and signoff starts each of them as `python3 benches/NAME.py` with the PATH it was given. `make venv` installs the package into build/venv as an editable install, so edits to aucro/ take effect without a reinstall, and every target that runs pytest or signoff builds that environment first and runs in it. To run `signoff sim` or a tool by hand, do the same:
 
@@ -105,8 +106,8 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | aucro/ | Python package of measurements (phases, start-up, phase-noise estimate, netlist edits) and, in aucro/bench, the bench harness with the trim search and the pushing gains |
 | pyproject.toml | the aucro package for pip |
 | tests/ | pytest on synthetic waveforms, tests/cases and tests/faults |
-| tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout pictures |
+| tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout and schematic pictures |
 | signoff/ | sign-off configurations, locked limits, pending list |
-| docs/ | design notes, design review, drawn core, design failures, pictures of the layout |
+| docs/ | design notes, design review, drawn core, design failures, pictures of the layout and of the core and bias schematics |
 
 The schematics are generated files: `xschem/generate.py` writes each `.sch` and `.sym` from its table in `xschem/cells`, and both are committed. Netlists, the GDS, waveforms and run folders go to `build/` and are never committed.
