@@ -101,7 +101,7 @@ docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
 .DEFAULT_GOAL := osc
 SIGNOFF_CONFIG := signoff/aucro.toml
 
-.PHONY: osc headroom park crossing static sensitivity modulation mismatch200 test check
+.PHONY: osc headroom park crossing static sensitivity modulation mismatch200 buffer buffer-mismatch swing test check
 osc: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
@@ -133,6 +133,24 @@ modulation: venv netlists extraction
 # the osc bench over 200 mismatch samples (outside CI)
 mismatch200: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
+
+# One buffer between two mirrored ramps at every corner and at both supply
+# crossings, then its 10 mV threshold steps at tt (outside CI). Each bench
+# runs two ngspice at once, so signoff takes one corner at a time.
+buffer: venv netlists
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) buffer --samples 0 -j 1 --out build/signoff/buffer
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) buffer --corner ss_n40C_1v62 --at vdd=1.98 --samples 0 --out build/signoff/buffer_ss_1v98
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) buffer --corner ff_85C_1v98 --at vdd=1.62 --samples 0 --out build/signoff/buffer_ff_1v62
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) buffer_steps --corner tt_27C_1v80 --samples 0 --out build/signoff/buffer_steps
+
+# the buffer bench over 30 mismatch samples at tt, and the sigma of its edge (outside CI)
+buffer-mismatch: venv netlists
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) buffer --corner tt_27C_1v80 --samples 30 -j 1 --out build/signoff/buffer_mismatch
+	$(VENV_PYTHON) tools/sample_sigma.py build/signoff/buffer_mismatch delay_ps duty_err_pct
+
+# per-cycle swing of the ring nodes at coarse 0, 15 and 31 at the fast corner (outside CI)
+swing: venv netlists extraction
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) swing --corner ff_85C_1v98 --samples 0 -j 1 --out build/signoff/swing
 
 test: venv
 	$(VENV_PYTHON) -m pytest -q tests

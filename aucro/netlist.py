@@ -4,6 +4,7 @@ import re
 
 from .errors import MeasurementError
 
+SIZE = re.compile(r"\b(l|w|mult)=([0-9.eE+-]+)", re.IGNORECASE)
 SUBCKT = re.compile(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*\n?", re.MULTILINE | re.DOTALL | re.IGNORECASE)
 
 
@@ -18,6 +19,22 @@ def subckt_text(netlist, name):
 def mos_devices(netlist, subckt):
     """Names of the kit MOS devices of subckt, in netlist order, as written."""
     return [row[0] for row in mos_table(netlist, subckt)]
+
+
+def mos_size(netlist, subckt, device):
+    """(model, W, L, mult) of one MOS device of subckt, sizes in um."""
+    body = re.sub(r"\n\s*\+", " ", subckt_text(netlist, subckt))
+    for line in body.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0].lower() == device.lower():
+            found = {key.lower(): value for key, value in SIZE.findall(line)}
+            if len(tokens) < 6 or "w" not in found or "l" not in found:
+                raise MeasurementError(f"{device} of {subckt} has no model, W and L on its line")
+            try:
+                return tokens[5], float(found["w"]), float(found["l"]), int(float(found.get("mult", 1)))
+            except ValueError:
+                raise MeasurementError(f"{device} of {subckt} has an unreadable size") from None
+    raise MeasurementError(f"subckt {subckt} has no device {device}")
 
 
 def copy_subckt(netlist, subckt, new_name):

@@ -1,7 +1,8 @@
 import pytest
 
 from aucro import MeasurementError
-from aucro.netlist import channel_chains, copy_subckt, mos_devices, step_threshold, subckt_text, use_subckt
+from aucro.netlist import (channel_chains, copy_subckt, mos_devices, mos_size, step_threshold, subckt_text,
+                           use_subckt)
 
 NETLIST = """** cells
 .subckt inv vdd vss a y
@@ -39,6 +40,15 @@ def test_threshold_step_sign_by_type(device, gate_line):
     # the other subckt and the other device keep their gates
     assert subckt_text(stepped, "other") == subckt_text(NETLIST, "other")
     assert body.count("_stepped_gate") == 2
+
+
+def test_device_sizes():
+    assert mos_size(NETLIST, "inv", "xmp") == ("sky130_fd_pr__pfet_01v8", 2.0, 0.15, 1)
+    assert mos_size(NETLIST, "other", "XMN") == ("sky130_fd_pr__nfet_01v8", 1.0, 1.0, 1)
+    with pytest.raises(MeasurementError, match="no device XMQ"):
+        mos_size(NETLIST, "inv", "XMQ")
+    with pytest.raises(MeasurementError, match="no model, W and L"):
+        mos_size(NETLIST.replace("L=0.15 W=1 ", ""), "inv", "XMN")
 
 
 def test_copy_and_use_of_a_subckt():

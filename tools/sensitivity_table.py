@@ -6,24 +6,13 @@ import re
 import sys
 from pathlib import Path
 
+from aucro import MeasurementError
 from aucro.mismatch import spacing_sigma_deg, threshold_sigma_mv, total_deg
-from aucro.netlist import subckt_text
+from aucro.netlist import mos_size
 from aucro.printed import parse_values
 
 STEP_MV = 10.0
 CELLS = {"core": "aucro_core", "buf": "aucro_buf"}
-SIZE = re.compile(r"\b(l|w|mult)=([0-9.eE+-]+)", re.IGNORECASE)
-
-
-def sizes(netlist, cell, device):
-    """(model, W, L, mult) of one device of a cell netlist."""
-    body = re.sub(r"\n\s*\+", " ", subckt_text(netlist, cell))
-    for line in body.splitlines():
-        tokens = line.split()
-        if tokens and tokens[0].lower() == device.lower():
-            found = {key.lower(): value for key, value in SIZE.findall(line)}
-            return tokens[5], float(found["w"]), float(found["l"]), int(float(found.get("mult", 1)))
-    raise SystemExit(f"sensitivity_table: {cell} has no device {device}")
 
 
 def main():
@@ -44,7 +33,10 @@ def main():
     shares = {key: [] for key in CELLS}
     for name in names:
         group, _, device = name.partition("_")
-        model, width, length, mult = sizes(netlist, CELLS[group], device)
+        try:
+            model, width, length, mult = mos_size(netlist, CELLS[group], device)
+        except MeasurementError as error:
+            raise SystemExit(f"sensitivity_table: {error}") from None
         sigma = threshold_sigma_mv(model, width, length, mult)
         share = spacing_sigma_deg(values[f"{name}_rss_deg"], STEP_MV, sigma)
         shares[group].append(share)

@@ -78,6 +78,9 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | `make core-signoff` | `signoff run` of the drawn core alone |
 | `make sensitivity` | 10 mV threshold steps in stage 0 and in the buffer of ph0 (outside CI) |
 | `make mismatch200` | the osc bench over 200 mismatch samples (outside CI) |
+| `make buffer` | one buffer between two mirrored ramps at every corner and both supply crossings, and its 10 mV threshold steps at tt_27C_1v80 (outside CI) |
+| `make buffer-mismatch` | the buffer bench over 30 mismatch samples at tt_27C_1v80, with the sigma of its edge delay from `tools/sample_sigma.py` (outside CI) |
+| `make swing` | the lowest and highest level that every ring node reaches in each cycle, at coarse 0, 15 and 31 at ff_85C_1v98 (outside CI) |
 | `make modulation` | 0.1% of iref at 1 MHz against the pushing gain (outside CI) |
 | `make png` | the pictures of the drawn core in docs/ |
 | `make svg` | the pictures of the core and bias schematics in docs/, from xschem's SVG export |
@@ -89,7 +92,7 @@ make venv
 export PATH="$PWD/build/venv/bin:$PATH"
 ```
 
-`tools/passive_crossing.py` reruns a bench with the resistors and capacitors of the other process extreme, and `tools/sensitivity_table.py` turns a sensitivity run into the table of the design notes.
+`tools/passive_crossing.py` reruns a bench with the resistors and capacitors of the other process extreme, `tools/sensitivity_table.py` turns a sensitivity run into the table of the design notes, and `tools/sample_sigma.py` gives the mean and sigma of any figure over the samples of a mismatch run.
 
 ## Sign-off
 
@@ -103,7 +106,7 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | spice/aucro.spice | hand-written top level with the eight buffers and the wire loads outside the drawn core |
 | layout/aucro_core.tcl | Magic script of the drawn core |
 | benches/ | ngspice decks and their scripts, one bench each |
-| aucro/ | Python package of measurements (phases, start-up, phase-noise estimate, netlist edits) and, in aucro/bench, the bench harness with the trim search and the pushing gains |
+| aucro/ | Python package of measurements (phases, start-up, phase-noise estimate, buffer edges, node swing, netlist edits) and, in aucro/bench, the bench harness with the trim search and the pushing gains |
 | pyproject.toml | the aucro package for pip |
 | tests/ | pytest on synthetic waveforms, tests/cases and tests/faults |
 | tools/ | results table, sensitivity table, passive crossing runs, node capacitances, layout and schematic pictures |

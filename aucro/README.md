@@ -62,6 +62,12 @@ We take en to rise at t = 0 (`--enable-ns` moves it). `settle_ns` runs from ther
 
 with S_i the noise current of one starved stage and S_I that of the shared bias, both in A^2/Hz, and fm the offset (1 MHz). `pushing_gain` takes the gain from two runs at I(1 - e) and I(1 + e).
 
+## Buffer and ring-node figures
+
+`aucro.buffer.measure_buffer` measures one buffer driven by two mirrored ramps (the buffer bench). Every output edge is timed from the crossing of the two ideal sources: `delay_ps` for the rising edge and `fall_delay_ps` for the falling one. It also gives the duty error, the 10 to 90% rise and fall at the pin, the mean supply current over whole periods and the input capacitance from the charge that one rising input takes through its source resistance. The output must rise exactly once between a rising and the next falling crossing of the sources, so an output that follows the wrong input fails.
+
+`aucro.swing.node_swing` splits every ring node into its own cycles (rising mid-rail crossing to the next) and gives `low_v`, the highest minimum, and `high_v`, the lowest maximum, of any node in any cycle. A ring that falls into a small-swing mode shows as a `low_v` well above ground or a `high_v` well below the supply.
+
 `aucro.printed.parse_values` reads `name = number` lines such as ngspice `print` output, and fails on a missing name or a garbled number.
 
 ## Bench harness
