@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""buffer bench: one aucro_buf between two mirrored ramps; --steps adds 10 mV threshold steps."""
+"""buffer bench: one aucro_buf between two mirrored ramps, or with --steps its 10 mV threshold steps."""
 
 import argparse
 import copy

@@ -34,7 +34,7 @@ The crossing bench (`make crossing`, in `make check`) finds the stacks that driv
 
 The starving devices are saturated with 0.53 to 0.67 V to spare at every crossing, and the switches are in triode, as switches should be. The latch starving devices (MPLC1, MNLC1, MNLF1) keep +358 to +790 mV at the same instants (crossing (CI e4b1842)). The bench finds its devices by their schematic names, so it runs on the schematic, which has no node wiring and therefore finds the code of 300 MHz lower than the drawn core does. The first cut, on the same bench, had its loop PMOS starving device 121 mV into triode on the rising edge at tt_27C_1v80, and its node device moved 2.46 times the starving charge on that edge and 1.78 times on the falling one (crossing, `signoff sim` on commit 6934731).
 
-A small-swing mode near 650 MHz showed up in the first cut at ff_85C_1v98 when both starving devices were saturated at the balanced point. In 70 ns runs at ff_85C_1v98 at codes 0, 15 and 31 (a study deck outside the repository, on the present stage with a stand-in buffer load) every node went below 0.00 V and above 1.99 V in every cycle from 5 ns on, at 223, 375 and 489 MHz, so the ring runs one mode there.
+A small-swing mode near 650 MHz showed up in the first cut at ff_85C_1v98 when both starving devices were saturated at the balanced point. `make swing` (outside CI) checks for it. It runs the whole oscillator for 70 ns at ff_85C_1v98 at coarse 0, 15 and 31 with fine 8, splits every ring node into its own cycles from 5 ns on and takes the highest per-cycle minimum and the lowest per-cycle maximum of any node. On the drawn core every node went down to -0.6 mV or below and up to 1.990 V or above in every cycle, at 181.0, 341.3 and 459.8 MHz (`make swing` on commit 9c461d9), so the ring runs in one mode there. The earlier study deck outside the repository, on the same stage with a stand-in buffer load, gave the same swing (below 0.00 V and above 1.99 V) but at 223, 375 and 489 MHz. The bench loads the ring with the real buffers and simulates the drawn core, and its codes 0 and 31 agree with the tuning bench at this corner (181.0 and 459.8 MHz in CI 50b721a).
 
 ## Relaxation model and the core
 
@@ -198,43 +198,54 @@ The second level and the cross-coupled pair are sized so that their own mismatch
 
 ### Matching
 
-The buffer study bench (a study script outside the repository, run at tt_27C_1v80 on the buffer of commit 53fdbb9) drives one buffer from two mirrored ramps, each an ideal source behind 3 kOhm into 15 fF, from 0.083 to 0.944 of the supply with a crossing at mid-rail, and loads it with 4 fF and 8 ohm of wire, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF. The ramp slope is 2.0 V/ns at tt_27C_1v80, 1.2 V/ns at ss_n40C_1v62 and 3.0 V/ns at ff_85C_1v98. The rising edge of the output at vdd/2 is timed from the crossing of the two sources.
+The buffer bench (`make buffer`, outside CI) drives one buffer from two mirrored ramps, each an ideal source behind 3 kOhm into 15 fF, from 0.083 to 0.944 of the supply with a crossing at mid-rail, and loads it with 4 fF and 8 ohm of wire, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF, as every phase output is loaded in the top level and the bench fixture. The ramp slope is 2.0 V/ns at tt_27C_1v80, 1.2 V/ns at ss_n40C_1v62 and 3.0 V/ns at ff_85C_1v98, and the ramps repeat at 300 MHz. Every output edge is timed at vdd/2 from the crossing of the two sources, and the first period is left out.
 
-In a copy of the netlist each device in turn got a threshold step of 10 mV, as a source of -10 mV in series with an NMOS gate or +10 mV with a PMOS gate (bufsens.py). The table gives the shift of the rising edge per mV, the device's threshold sigma from the coefficients above, and their product. Devices below 0.1 ps are left out of the table but not of the sum.
+With `--steps` the bench gives each device of a copy of the buffer in turn a threshold step of 10 mV, as a source of -10 mV in series with an NMOS gate or +10 mV with a PMOS gate. The table gives the shift of the rising edge per mV, the device's threshold sigma from the coefficients above, and their product (`make buffer` on commit 9c461d9, tt_27C_1v80). Devices below 0.1 ps are left out of the table but not of the sum.
 
 | Device | W/L (um) | Threshold sigma | Rising edge | Edge sigma |
 |---|---|---|---|---|
 | MN1A (input NMOS on the rising input) | 2.7/0.3 | 5.07 mV | 0.179 ps/mV | 0.91 ps |
 | MP1B (input PMOS on the falling input) | 9/0.15 | 5.04 mV | 0.202 ps/mV | 1.02 ps |
 | MN1B, MP1A (the other input devices) | | 5.07, 5.04 mV | -0.067, -0.057 ps/mV | 0.34, 0.29 ps |
-| MN2D (second level) | 1.4/0.4 | 6.47 mV | 0.089 ps/mV | 0.58 ps |
-| MP2C (second level) | 2/0.15 | 10.69 mV | 0.034 ps/mV | 0.36 ps |
-| MPYD, MNYC (cross-coupled pair) | 1.6/0.15, 0.8/0.3 | 11.95, 12.94 mV | -0.035, -0.009 ps/mV | 0.42, 0.12 ps |
+| MN2D (second level) | 1.4/0.4 | 6.48 mV | 0.089 ps/mV | 0.58 ps |
+| MP2C (second level) | 2/0.15 | 10.70 mV | 0.034 ps/mV | 0.36 ps |
+| MPYD, MNYC (cross-coupled pair) | 1.6/0.15, 0.8/0.3 | 11.96, 12.95 mV | -0.035, -0.009 ps/mV | 0.42, 0.11 ps |
 | MP3 (driver) | 3.6/0.15 | 7.97 mV | 0.084 ps/mV | 0.67 ps |
 | all sixteen devices, root sum of squares | | | | 1.78 ps |
 
-One degree is 9.26 ps at 300 MHz, so one output edge has a sigma of 0.192 degrees and a spacing, the difference of two outputs, 0.272 degrees. The plan gives the buffers 0.28 degrees. The same bench with the kit's mismatch models (bufmc.py, MC_MM_SWITCH=1 and seeds 1 to 30) gives an edge sigma of 1.80 ps, which is 0.275 degrees of spacing, and seeds 1 to 200 give 1.66 ps and 0.254 degrees. The duty error moves by 0.1% (sigma) over the same samples.
+One degree is 9.26 ps at 300 MHz, so one output edge has a sigma of 0.192 degrees and a spacing, the difference of two outputs, 0.272 degrees. The plan gives the buffers 0.28 degrees. `make buffer-mismatch` runs the same bench over the 30 fixed-seed mismatch samples of signoff at tt_27C_1v80, and `tools/sample_sigma.py` takes the sigma of the rising-edge delay over them. It is 1.80 ps, which is 0.275 degrees of spacing, and the duty error has a sigma of 0.09% (`make buffer-mismatch` on commit 9c461d9). The steps and the samples agree within 2%, so the threshold mismatch of the buffer accounts for nearly all of its edge spread.
 
-The sensitivities scale roughly with the inverse of the node slope. The same sixteen steps at tt_27C_1v80 give a buffer spacing sigma of 0.329 degrees at 1.5 V/ns, 0.218 at 3 V/ns and 0.192 at 4 V/ns, so the share holds only if the resized core keeps its crossing slope at 2 V/ns or more. On the first sizing of the core the ring nodes crossed at 4.7 V/ns rising and 3.4 V/ns falling at tt_27C_1v80, so the buffer's share there is smaller than the figure above, which holds for the 2 V/ns that the core is designed to.
+These figures are the ones that the study script before this bench gave on commit 53fdbb9, whose buffer has the same devices, except the threshold sigmas of MN2D, MP2C, MPYD and MNYC, which read 0.01 mV higher now, and the edge sigma of MNYC, which is 0.11 ps rather than 0.12 ps. Both are rounding, and the sum is unchanged. The study also ran 200 samples (1.66 ps, 0.254 degrees), which the bench has not repeated.
+
+The sensitivities scale roughly with the inverse of the node slope. The study gave a buffer spacing sigma of 0.329 degrees at 1.5 V/ns, 0.218 at 3 V/ns and 0.192 at 4 V/ns from the same sixteen steps at tt_27C_1v80. The bench steps the buffer at 2 V/ns only, so these three figures have not been rerun. The share holds only if the core keeps its crossing slope at 2 V/ns or more. On the first sizing of the core the ring nodes crossed at 4.7 V/ns rising and 3.4 V/ns falling at tt_27C_1v80, so the buffer's share there is smaller than the figure above, which holds for the 2 V/ns that the core is designed to.
 
 ### Corners
 
-The study bench at each corner and crossing, with symmetric ramps at the slopes above and with ring-like ramps whose rising and falling slopes differ and cross above mid-rail:
+`make buffer` runs the bench at every corner and at both supply crossings, with symmetric ramps at the slopes above, with ring-like ramps whose rising and falling slopes differ and cross above mid-rail, and with symmetric ramps that cross away from mid-rail. The rows below are all from `make buffer` on commit 9c461d9. The delay is that of the rising edge from the crossing of the sources, so it includes the 3 kOhm source.
 
-| Corner | Ramps (rise/fall, crossing) | Duty error | 10 to 90% rise/fall at the pin | Current |
-|---|---|---|---|---|
-| tt_27C_1v80 | 2.0 V/ns, mid-rail | +0.47% | 110/97 ps | 61.5 uA |
-| ss_n40C_1v62 | 1.2 V/ns, mid-rail | -0.10% | 151/113 ps | 48.8 uA |
-| ff_85C_1v98 | 3.0 V/ns, mid-rail | +0.89% | 108/87 ps | 107.9 uA |
-| ss_n40C at 1.98 V | 1.2 V/ns, mid-rail | -0.08% | 104/89 ps | 73.2 uA |
-| ff_85C at 1.62 V | 3.0 V/ns, mid-rail | +0.71% | 120/105 ps | 60.1 uA |
-| tt_27C_1v80 | 2.4/1.7 V/ns, 0.61 vdd | -0.75% | 107/119 ps | 78.1 uA |
-| tt_27C_1v80 | 4.7/3.4 V/ns, 0.61 vdd | -0.12% | 107/100 ps | 62.6 uA |
-| ss_n40C_1v62 | 1.6/0.8 V/ns, 0.53 vdd | -0.42% | 151/115 ps | 70.1 uA |
+| Corner | Ramps (rise/fall, crossing) | Duty error | 10 to 90% rise/fall at the pin | Delay | Current |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 2.0 V/ns, mid-rail | +0.47% | 110/97 ps | 339 ps | 61.5 uA |
+| ss_n40C_1v62 | 1.2 V/ns, mid-rail | -0.10% | 151/113 ps | 567 ps | 48.7 uA |
+| ff_85C_1v98 | 3.0 V/ns, mid-rail | +0.89% | 108/87 ps | 277 ps | 107.9 uA |
+| ss_n40C at 1.98 V | 1.2 V/ns, mid-rail | -0.08% | 104/89 ps | 400 ps | 73.2 uA |
+| ff_85C at 1.62 V | 3.0 V/ns, mid-rail | +0.71% | 120/105 ps | 325 ps | 60.1 uA |
+| tt_27C_1v80 | 2.4/1.7 V/ns, 0.61 vdd | -0.75% | 107/119 ps | 417 ps | 78.1 uA |
+| tt_27C_1v80 | 4.7/3.4 V/ns, 0.61 vdd | -0.12% | 107/100 ps | 341 ps | 62.6 uA |
+| ss_n40C_1v62 | 1.6/0.8 V/ns, 0.53 vdd | -0.42% | 151/115 ps | 731 ps | 70.1 uA |
+| ss_n40C at 1.98 V | 1.6/0.8 V/ns, 0.53 vdd | -0.63% | 105/99 ps | 516 ps | 101.1 uA |
+| tt_27C_1v80 | 2.0 V/ns, 0.65 vdd | -1.31% | 107/152 ps | 420 ps | 84.0 uA |
+| tt_27C_1v80 | 2.0 V/ns, 0.4 vdd | +2.78% | 158/97 ps | 309 ps | 81.0 uA |
+| ss_n40C_1v62 | 1.2 V/ns, 0.4 vdd | +2.05% | 174/111 ps | 504 ps | 53.5 uA |
+| ff_85C_1v98 | 3.0 V/ns, 0.4 vdd | +3.42% | 155/87 ps | 235 ps | 132.0 uA |
+| ss_n40C at 1.98 V | 1.2 V/ns, 0.4 vdd | +4.10% | 142/88 ps | 299 ps | 93.8 uA |
+| ff_85C at 1.62 V | 3.0 V/ns, 0.4 vdd | +1.81% | 166/104 ps | 321 ps | 71.2 uA |
 
-The current includes the flip-flop clock pin and the wire, and it grows with the time that the inputs spend between the rails, so a ring with slower edges than the core's design figure costs more. Eight buffers at tt_27C_1v80 draw 0.49 mA against the plan's 0.5 mA. The input capacitance per pin, from the charge that one rising input takes, is 17.0 fF at tt_27C_1v80 (15.3 fF at ss_n40C_1v62 and 18.2 fF at ff_85C_1v98), so each ring node carries about 34 fF of buffer input.
+The first eight rows and the crossings at 0.65 and 0.4 of the supply at the three corners repeat the study's figures to the digits it gave, with two exceptions. The current at ss_n40C_1v62 is 48.7 uA where the study gave 48.8 uA, and the crossing at 0.4 of the supply gives +2.05% at ss_n40C_1v62 where the study gave +2.1%. The supply crossings with ring-like ramps or a crossing at 0.4 of the supply are new.
 
-The averaging works best when the two ramps cross at or above mid-rail, as on the first core (0.53 of the supply at ss_n40C_1v62 and 0.61 at tt_27C_1v80, where the rising edge is the faster one). With both ramps at 2 V/ns crossing at 0.65 of the supply the duty error is -1.3% at tt_27C_1v80, and a crossing at 0.4 of the supply gives +2.8%, +2.1% and +3.4% at tt, ss and ff, and up to +4.8% when the falling edge is the faster one. The input inverters then switch up to 190 ps apart, more than the cross-coupled pair can average. A cross-coupled pair of 1.2/0.3 and 2.4/0.15 keeps every one of these cases within 0.85%, but costs 8 uA a buffer and raises the spacing share to 0.300 degrees, so the core's crossing level decides which of the two is used.
+The current includes the flip-flop clock pin and the wire, and it grows with the time that the inputs spend between the rails, so a ring with slower edges than the core's design figure costs more. Eight buffers at tt_27C_1v80 draw 0.49 mA against the plan's 0.5 mA. The input capacitance per pin, from the charge that one rising input takes through its 3 kOhm, is 17.0 fF at tt_27C_1v80 (15.3 fF at ss_n40C_1v62 and 18.2 fF at ff_85C_1v98), so each ring node carries about 34 fF of buffer input.
+
+The averaging works best when the two ramps cross at or above mid-rail, as on the first core (0.53 of the supply at ss_n40C_1v62 and 0.61 at tt_27C_1v80, where the rising edge is the faster one). A crossing at 0.65 of the supply costs -1.3% of duty at tt_27C_1v80, and one at 0.4 of the supply +2.05 to +3.42% at the three corners and +4.1% at ss_n40C_1v62 with 1.98 V, which is the worst case the bench runs. The study found up to +4.8% when the falling edge is the faster one, with the input inverters switching up to 190 ps apart, more than the cross-coupled pair can average, and a cross-coupled pair of 1.2/0.3 and 2.4/0.15 that kept every one of its cases within 0.85% but cost 8 uA a buffer and raised the spacing share to 0.300 degrees. The bench runs neither case, so those figures stand from the study. The core's crossing level decides which of the two pairs is used.
 
 ### In the ring
 
@@ -272,6 +283,9 @@ Every device keeps 50 mV but MNMC, which keeps 49.2 mV. It kept 62 mV before the
 | `make modulation` | the benches of commit 54d4eff on the core of commit cc9dcb6 | 57.3 ppm against 50.8 ppm predicted with each line weighted by its pushing gain (Phase noise) |
 | startup with filters on the NMOS line | commit 54d4eff and study copies | no bypass released cleanly at every corner (Design failures, Core) |
 | tuning with wider switches and starving devices | study copies of commit 54d4eff | up to 349.1 MHz at ss code 31 with 90 fF per node (Design failures, Core) |
+| `make buffer` | commit 9c461d9, three corners, both supply crossings, steps at tt_27C_1v80 | 1.78 ps edge sigma from the steps, duty within +0.89% on symmetric ramps (Output buffer) |
+| `make buffer-mismatch` | commit 9c461d9, 30 samples at tt_27C_1v80 | 1.80 ps edge sigma, 0.275 degrees of spacing (Output buffer, Matching) |
+| `make swing` | commit 9c461d9, ff_85C_1v98 | every node rail to rail in every cycle at coarse 0, 15 and 31 (The stage) |
 | .ci/run on two cores | not run | |
 
 `make sensitivity` and `make mismatch200` have not been repeated on the drawn core.

@@ -60,7 +60,7 @@ A wide bypass moves the line by its channel charge and, through the gate-to-well
 
 ## Buffers
 
-The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), which drives one buffer from two mirrored ramps behind 3 kOhm at 2 V/ns at tt_27C_1v80, and from osc runs as named.
+The buffer entries come from the buffer study scripts that the buffer bench (`make buffer`) later replaced, which drove one buffer from two mirrored ramps behind 3 kOhm at 2 V/ns at tt_27C_1v80 as the bench does, and from osc runs as named.
 
 **Buffer mismatch over its share.** The first buffer (input inverters of 0.5/0.15 NMOS and 1/0.15 PMOS, 44 mV and 15 mV of threshold sigma) gave an edge sigma of 14.5 ps on the study bench, a spacing sigma of 2.2 degrees against the 0.28 degree share. MN1A alone gave 13.3 ps. Cause: every device was at minimum area. Fix: the resize below, 2.16 um^2 of gate per input pin.
 
@@ -76,7 +76,7 @@ The buffer entries come from the buffer study bench (bufstudy.py, bufsens.py), w
 
 **Driver PMOS too weak at the slow corner.** With the driver PMOS twice its NMOS (3/0.15 and 1.5/0.15) the output rose in 180 ps and fell in 92 ps at ss_n40C_1v62, and the duty error was -1.2% there. Fix: a 3.6/0.15 PMOS on a 1.2/0.15 NMOS, which gives -0.10% at ss_n40C_1v62 and +0.89% at ff_85C_1v98.
 
-**Duty error when the ramps cross low.** With the ramps crossing at 0.4 of the supply the buffer's duty error is +2.8% at tt_27C_1v80, +2.1% at ss_n40C_1v62 and +3.4% at ff_85C_1v98, and +4.8% at ss_n40C_1v62 when the falling ramp is twice as steep as the rising one. Cause: the input inverters switch near mid-rail, so their edges fall up to 190 ps apart, and the cross-coupled pair at the second level, sized for current and matching, cannot average a gap that large. Not fixed: the first core crosses at 0.53 to 0.61 of the supply, where the error is below 1%. A pair of 1.2/0.3 and 2.4/0.15 holds 0.85% in every case at 8 uA more a buffer and 0.300 degrees of spacing share, and is the fallback if the resized core crosses low.
+**Duty error when the ramps cross low.** With the ramps crossing at 0.4 of the supply the buffer's duty error is +2.8% at tt_27C_1v80, +2.1% at ss_n40C_1v62 and +3.4% at ff_85C_1v98, and +4.8% at ss_n40C_1v62 when the falling ramp is twice as steep as the rising one. Cause: the input inverters switch near mid-rail, so their edges fall up to 190 ps apart, and the cross-coupled pair at the second level, sized for current and matching, cannot average a gap that large. `make buffer` on commit 9c461d9 repeats these as +2.78%, +2.05% and +3.42% and adds +4.10% at ss_n40C_1v62 with 1.98 V (Output buffer, Corners). Not fixed: the first core crosses at 0.53 to 0.61 of the supply, where the error is below 1%. A pair of 1.2/0.3 and 2.4/0.15 holds 0.85% in every case at 8 uA more a buffer and 0.300 degrees of spacing share, and is the fallback if the resized core crosses low.
 
 **The first core cannot drive the new input load.** With the resized buffers the osc search fails at every corner (osc, tt_27C_1v80, ss_n40C_1v62, ff_85C_1v98, and both crossings: ph0 rises once after 8 ns at code 11, or has only two periods at the fast crossing), and the ring runs at 140 MHz at code 31 at tt_27C_1v80. Cause: each ring node now carries two buffer inputs of 17 fF each instead of about 2 fF, so the node capacitance of the first core roughly triples. The core is being resized for 2.5 um^2 of buffer gate per pin, and osc is to be rerun with it.
 
