@@ -125,9 +125,9 @@ The figures below are on the drawn core, whose extraction carries 54 fF of wirin
 | coarse step near 300 MHz (fine) | 2.40% | 1.43% | 3.14% |
 | smallest and largest fine step (fine) | 0.069%, 0.165% | 0.073%, 0.232% | 0.062%, 0.150% |
 | fine span over one coarse step (fine) | 0.57 | 1.18 | 0.41 |
-| supply current (osc) | 2.313 mA | 2.204 mA | 2.800 mA |
+| supply current (osc) | 2.354 mA | 2.242 mA | 2.841 mA |
 
-All figures are from CI 50b721a. Code 0 meets the 237 MHz aim at every corner, and code 31 misses the 350 MHz row at ss_n40C_1v62 with 316.5 MHz. On the schematic with 5 fF per node the same DACs gave 365.0 MHz there (tuning (CI bdbb1cf)). At code 31 both gate lines are near the rails, so the loop and run switches set the current, and the drawn wiring takes the rest (Design failures, Core). The coarse step meets the plan's 2.6% at tt and ss but is 3.1% at ff, so fifteen fine steps cover only part of a coarse step at tt and ff, and both stand on the pending list. The supply current at tt is 2.31 mA against the 2.6 mA budget, up from 1.88 mA on the schematic, since every node now also charges its 54 fF of drawn wiring.
+All figures are from CI 7676d65. Code 0 meets the 237 MHz aim at every corner, and code 31 misses the 350 MHz row at ss_n40C_1v62 with 316.5 MHz. On the schematic with 5 fF per node the same DACs gave 365.0 MHz there (tuning (CI bdbb1cf)). At code 31 both gate lines are near the rails, so the loop and run switches set the current, and the drawn wiring takes the rest (Design failures, Core). The coarse step meets the plan's 2.6% at tt and ss but is 3.1% at ff, so fifteen fine steps cover only part of a coarse step at tt and ff, and both stand on the pending list. The supply current at tt is 2.35 mA against the 2.6 mA budget, up from 1.88 mA on the schematic, since every node now also charges its 54 fF of drawn wiring, and 41 uA of it is the doubled bias mirror branch.
 
 ### The crossings
 
@@ -154,11 +154,11 @@ The PMOS starving gates sit behind a low-pass in the core, 20 segments of res_hi
 
 | Corner | l1m_dbc | Ring term | Shared term | Pushing gain (NMOS, PMOS, fine) | n1 against n0 (rms) |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -96.3 | -98.8 | -99.9 | 0.663 (0.479, 0.192, -0.008) | 1.12 |
+| tt_27C_1v80 | -96.3 | -98.8 | -99.9 | 0.663 (0.479, 0.192, -0.008) | 1.08 |
 | ss_n40C_1v62 | -103.7 | -117.2 | -103.9 | 0.557 (0.326, 0.240, -0.009) | 1.02 |
-| ff_85C_1v98 | -96.0 | -103.0 | -96.9 | 0.705 (0.612, 0.100, -0.007) | 0.98 |
+| ff_85C_1v98 | -96.0 | -103.1 | -97.0 | 0.705 (0.612, 0.100, -0.007) | 1.01 |
 
-All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate on the drawn core (pnoise (CI 50b721a)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner with 1.0 to 8.7 dB to spare, and the stretch row (-100) at ss alone. On the schematic before the core was drawn, with the 7.3/1.5 coarse diode and the new weighting, tt gave -94.9 dBc/Hz (ring -98.0, shared -97.7), over the row, and with the 13/3 diode -95.7 dBc/Hz (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6).
+All in dBc/Hz at 1 MHz from 300 MHz, an impulse-sensitivity estimate on the drawn core (pnoise (CI 7676d65)), with every injection run equal to the reference to 0 mV before its pulse. The row (-95) is met at every corner with 1.0 to 8.7 dB to spare, and the stretch row (-100) at ss alone. On the schematic before the core was drawn, with the 7.3/1.5 coarse diode and the new weighting, tt gave -94.9 dBc/Hz (ring -98.0, shared -97.7), over the row, and with the 13/3 diode -95.7 dBc/Hz (pnoise on the schematics of commits cc9dcb6 and 9e5f2c6).
 
 At ff the shared term leads, since the unfiltered NMOS line carries 87% of the pushing there. The stage noise at tt is 91% the flicker of the loop switch MNI0 (12/0.15, its two drawn fingers in the extraction), which sets the trip of the stage though not its current, and a larger loop switch costs node load and range at ss.
 
@@ -170,15 +170,15 @@ The host's 10 uA enters MNR (8/2 diode). MNA copies 80 uA into the PMOS mirror b
 
 The en pin switches the DAC outputs directly (on, onb), so the DACs charge the core's gate lines while the ring is still parked. run comes from a timer, MPT (a DAC unit) charging CT (100 fF) from en, so run stays low while en is low, while iref is absent, and for about 15 to 21 ns after both are good. When the DAC outputs switch on, the DAC gate line is pulled about 26 mV low. Through the filter alone it would take microseconds to come back, and in the first cut the ring ran 11% fast for that long (design review, R14). So a second timer (MPT2 into CT2, 395 fF) keeps the filter bypassed for 50 to 74 ns after en (61 ns at tt_27C_1v80; its threshold follows the supply, so the hold is shortest at 1.62 V), by when the line is within 0.2 mV of the diode, and the wide bypass (6/0.15 and 12/0.15, with half-size dummies that take back its channel charge at release) lets the diode restore the line first.
 
-| Figure (startup (CI 50b721a), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
+| Figure (startup (CI 7676d65), drawn core) | tt_27C_1v80 | ss_n40C_1v62 | ff_85C_1v98 |
 |---|---|---|---|
-| settle time, worst of the cleared and skewed starts | 26.1 ns | 34.5 ns | 22.1 ns |
-| settle time of the supply ramp with en high | 43.2 ns | 67.9 ns | 32.0 ns |
-| run after en | 17.0 ns | 21.7 ns | 14.7 ns |
-| gate lines within 1% | 32.2 ns | 36.4 ns | 30.9 ns |
-| largest frequency error of a period from 50 ns after en | 0.89% | 0.98% | 0.95% |
+| settle time, worst of the cleared and skewed starts | 27.0 ns | 35.6 ns | 23.0 ns |
+| settle time of the supply ramp with en high | 38.1 ns | 55.5 ns | 33.6 ns |
+| run after en | 17.8 ns | 22.6 ns | 15.4 ns |
+| gate lines within 1% | 25.3 ns | 34.1 ns | 20.9 ns |
+| largest frequency error of a period from 50 ns after en | 0.43% | 0.61% | 0.29% |
 
-The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at every corner with little room (0.98% at ss). Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 35 ns) but the plan does not, so run_before_lines stays on the pending list.
+The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at every corner, at worst 0.61% at ss, and at the crossings (The crossings). With the 40 uA branch and the 290 fF hold timer it was 0.89, 0.98 and 0.95% (startup (CI 50b721a)). Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 36 ns) but the plan does not, so run_before_lines stays on the pending list.
 
 ## Trim DACs
 
