@@ -52,6 +52,16 @@ svg: docs/aucro_core_schematic.svg docs/aucro_bias_schematic.svg
 docs/%_schematic.svg: build/netlists/%.spice tools/schematic_svg.py
 	$(PYTHON) tools/schematic_svg.py --xschem $(XSCHEM) xschem/$*.sch $@
 
+# relaxation model, compiled for ngspice
+OPENVAF ?= openvaf
+
+.PHONY: model
+model: build/model/aucro.osdi
+
+build/model/aucro.osdi: model/aucro.va
+	@mkdir -p $(@D)
+	$(OPENVAF) $< -o $@
+
 # drawn core
 MAGIC ?= magic
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -101,7 +111,7 @@ docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
 .DEFAULT_GOAL := osc
 SIGNOFF_CONFIG := signoff/aucro.toml
 
-.PHONY: osc headroom park crossing static sensitivity modulation mismatch200 buffer buffer-mismatch swing test check
+.PHONY: osc headroom park crossing static sensitivity modulation model-bench mismatch200 buffer buffer-mismatch swing test check
 osc: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
@@ -130,6 +140,10 @@ sensitivity: venv netlists
 modulation: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) modulation --corner tt_27C_1v80 --samples 0 --out build/signoff/modulation
 
+# K and D from the block benches, the model against the transistors
+model-bench: venv netlists extraction model
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) model --corner tt_27C_1v80 --samples 0 --out build/signoff/model
+
 # the osc bench over 200 mismatch samples (outside CI)
 mismatch200: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 200 --out build/signoff/mismatch200
@@ -157,7 +171,7 @@ test: venv
 
 # the whole check of CI; signoff runs only benches that a row reads, so the
 # park, headroom, crossing and static benches are run here
-check: netlists layout extraction test park headroom crossing static
+check: netlists layout extraction model test park headroom crossing static
 	@status=0; $(SIGNOFF) run $(SIGNOFF_CONFIG) || status=$$?; \
 	$(SIGNOFF) run signoff/aucro_core.toml || status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status

@@ -11,10 +11,11 @@ MIN_ROWS = 10
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?|[-+]?(nan|inf|infinity)", re.IGNORECASE)
 
 
-def read_wrdata(path, names=(), min_rows=MIN_ROWS):
+def read_wrdata(path, names=(), min_rows=MIN_ROWS, scale="time"):
     """Read an ngspice wrdata file into (time, vectors).
 
-    time is a float array in s. vectors maps each header name exactly as
+    time is a float array in s, or the swept value of a .dc run when scale
+    names its column ("v-sweep"). vectors maps each header name exactly as
     written (for example "v(ph0)" or "i(vdd)") to its values in V or A. Every
     name in names must be present. Any missing, truncated or garbled input
     raises MeasurementError with the line and column concerned.
@@ -38,7 +39,7 @@ def read_wrdata(path, names=(), min_rows=MIN_ROWS):
         raise MeasurementError(f"{path}: last line has no newline, the file is truncated")
     lines = text.replace("\r\n", "\n").rstrip().split("\n")
 
-    header = _read_header(path, lines[0])
+    header = _read_header(path, lines[0], scale)
     rows = lines[1:]
     if len(rows) < min_rows:
         raise MeasurementError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
@@ -79,12 +80,12 @@ def read_wrdata(path, names=(), min_rows=MIN_ROWS):
     return time.copy(), vectors
 
 
-def _read_header(path, line):
+def _read_header(path, line, scale):
     header = line.split()
     if _NUMBER.fullmatch(header[0]):
         raise MeasurementError(f"{path}: no header line (write with 'set wr_vecnames')")
-    if header[0] != "time":
-        raise MeasurementError(f"{path}: first column is '{header[0]}', expected time")
+    if header[0] != scale:
+        raise MeasurementError(f"{path}: first column is '{header[0]}', expected {scale}")
     if len(header) < 2:
         raise MeasurementError(f"{path}: header names no vector after time")
     seen = set()

@@ -80,3 +80,14 @@ def test_case_files_match_generator(tmp_path):
     for path in tmp_path.iterdir():
         assert path.read_bytes() == (CASES / path.name).read_bytes(), path.name
         assert path.stat().st_size < 4096
+
+
+def test_a_dc_sweep_is_read_with_its_scale(tmp_path):
+    path = tmp_path / "sweep.txt"
+    rows = "".join(f" {0.1 * k:.7e}  {k * 1e-6:.7e}\n" for k in range(12))
+    path.write_text(" v-sweep  i(vmid)\n" + rows)
+    sweep, columns = read_wrdata(path, ["i(vmid)"], scale="v-sweep")
+    assert sweep[3] == pytest.approx(0.3)
+    assert columns["i(vmid)"][11] == pytest.approx(11e-6)
+    with pytest.raises(MeasurementError, match="expected time"):
+        read_wrdata(path)

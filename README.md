@@ -70,6 +70,8 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 |---|---|
 | `make venv` | build/venv, the Python environment of the benches, with pytest and the aucro package |
 | `make netlists`, `make layout`, `make test` | cell netlists, build/gds/aucro_core.gds, pytest |
+| `make model` | build/model/aucro.osdi, the Verilog-A relaxation model compiled by OpenVAF, which the model bench runs |
+| `make model-bench` | the model bench at tt_27C_1v80: K and D from the block benches, the model against the transistors at coarse 0, 15 and 31 |
 | `make headroom` | Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0 and 15, with the ring nodes at mid-supply, on the schematic |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`), and build/pex/aucro_core.spice with its parallel fingers merged by `tools/merge_fingers.py`, which the whole-IP benches simulate |
 | `make node-caps` | the eight extracted ring-node capacitances of the drawn core and their spread |
@@ -104,6 +106,7 @@ The project needs `signoff`, the sign-off command that judges the benches agains
 | --- | --- |
 | xschem/ | leaf schematics and symbols, written by xschem/generate.py from the device tables in xschem/cells |
 | spice/aucro.spice | hand-written top level with the eight buffers and the wire loads outside the drawn core |
+| model/aucro.va, model/aucro_model.spice | Verilog-A relaxation model with the ports of `aucro`, and the top level that the model bench puts in its place |
 | layout/aucro_core.tcl | Magic script of the drawn core |
 | benches/ | ngspice decks and their scripts, one bench each |
 | aucro/ | Python package of measurements (phases, start-up, phase-noise estimate, buffer edges, node swing, netlist edits) and, in aucro/bench, the bench harness with the trim search and the pushing gains |

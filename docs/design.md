@@ -42,20 +42,28 @@ In the paper's generic model (A generic model for multiple phase ring oscillator
 
     f = K Vsat / (2 (D + 2 Vsat))
 
-The paper derives K from the gain factor of the driving inverter over the node capacitance, and D from the ratio of the two inverter strengths. Its ratio is the external (loop) inverter over the middle (latch) inverter. We use the inverse, alpha = latch strength / loop strength, because our latch is the weaker device and the fine DAC acts on it. The paper's closed form for D assumes square-law inverters without starving devices, so we take D from the transistor ring instead.
+The paper derives K from the gain factor of the driving inverter over the node capacitance, and D from the ratio of the two inverter strengths. Its ratio is the external (loop) inverter over the middle (latch) inverter. We use the inverse, alpha = latch strength / loop strength, because our latch is the weaker device and the fine DAC acts on it. The paper's closed form for D assumes square-law inverters without starving devices, so we take K and D from block benches of one stage and its latch instead.
 
-### Mapping onto the transistors
+### The Verilog-A model
 
-We map the model onto the ring as follows.
+model/aucro.va is that relaxation model with the ports of `aucro`, compiled by OpenVAF (`make model`). Its eight states are the node charges, each integrated through ddt. With x[j] the voltage of node j, C the node capacitance, Vsat = vdd/2 and s(v) a starved inverter's output current per unit of drive,
 
-- Vsat is half the supply, 0.9 V at 1.8 V.
-- K Vsat is the slope of a node at its mid-supply crossing, which is what an integrator does when its input is saturated.
-- D is then the value that makes the model's frequency equal to the transistor ring's.
-- alpha is the starved latch current over the starved loop current on the same edge. A falling node is pulled down by the loop NMOS against the latch PMOS, and a rising node the other way round, so each edge has its own ratio and we quote their mean.
+    C dx[j]/dt = C K Vsat ( s(x[j-1], w) + alpha s(x[j+4], wL) )
+    s(v, w) = (1 - tanh((v - Vsat)/w))/2 · tanh((vdd - x[j])/r) - (1 + tanh((v - Vsat)/w))/2 · tanh(x[j]/r)
+    alpha = (D - 2 Vsat) / (D + 2 Vsat)
 
-The strength of a starved inverter is its starved current, so alpha is a current ratio. With the starving devices at the node, alpha is set by the latch starving devices against the loop starving devices on the same edge.
+The first term is the loop integrator of gain K, which drives node j from node j-1 at K Vsat once its input has switched. The second is the latch from the opposite node, a smooth tanh characteristic whose strength alpha follows from the hysteresis D. A node that starts from its rail then reaches mid-supply after 1/(K (1 - alpha)) while its latch fights it, and the model runs at f = K Vsat / (2 (D + 2 Vsat)) when both widths are small. The loop width w (50 mV) and the rail roll-off r (50 mV) only smooth the switches. The latch width wL is measured, because the opposite node crosses mid-supply at the same time as the node, so the latch lets go gradually and the ring runs faster than the closed form. C does not change the frequency.
 
-The first sizing took K and D from transients of the first core. The present core has other currents and node capacitances, and K and D will be taken again by the model's block benches at each corner.
+K is piecewise-linear in the coarse code through codes 0, 15 and 31, and D through the same codes at fine 8, plus the change that the fine code makes at coarse 15 (fine 0, 8 and 15). The trim pins are read as voltages, K scales with the current into iref (a 70 kOhm load), en parks the nodes in the pattern of the transistor ring, and each ph[k] is a smooth comparison of n[5k mod 8] with n[(5k + 4) mod 8]. There are no events.
+
+### K and D from block benches
+
+The model bench (`benches/model.py`, in every CI run) takes K and D at each corner from two block benches on the whole transistor circuit, with the core from its extraction, and nothing is carried from one corner to the next.
+
+- The stage bench (`benches/model_block.sp`) holds n2, n3, n5, n6 and n7 and steps n7 and n3, so that stages 7 and 3 drive n0 and n4, which move freely with their latch as in the ring. It measures the delay of stage 0 from the mid-supply crossing of n0 to that of n1, for a falling and a rising n1, with n5 held where it stands after the edge (the latch helps) or before it (the latch fights). The mean helped and fought delays give K (1 + alpha) and K (1 - alpha), hence K and D.
+- The latch bench (`benches/model_latch.sp`) holds n1 and n0 at mid-supply, sweeps the latch input n5 and fits a tanh to the current into n1, which gives wL.
+
+The bench does this at coarse 0, 15 and 31 with fine 8, and at fine 0 and 15 with coarse 15, then runs the model and the transistors at coarse 0, 15 and 31, fine 8, and prints the largest frequency error as model.freq_err_pct, which the row model_agreement holds at 3%.
 
 ## Matching
 

@@ -106,6 +106,12 @@ The buffer entries come from the buffer study scripts that the buffer bench (`ma
 
 **Frequency error after enable at the low-supply crossing.** On the drawn core the startup bench gave 1.49% at ff_85C_1v98 with 1.62 V and 1.09% at ss_n40C_1v62 with low resistance and capacitance (startup, `signoff sim` and `tools/passive_crossing.py` on commit 240e88b). A 300 ns study deck made from the startup run at ff_85C_1v98 with 1.62 V showed the cause: the hold timer's threshold follows the supply, so at 1.62 V the bias filter's bypass opened 35 ns after en, while the DAC gate line, loaded by the filter capacitor and every DAC gate and brought back from the enable kick by the gm of the 40 uA branch, was still 2.0 mV short of its settled value. The filter then held that offset for microseconds, and the ring ran 1.45% fast from 50 to 90 ns and 1.25% fast at 300 ns. At tt_27C_1v80 the same mechanism left 0.8 mV and 0.7 to 0.9%. A 395 fF hold timer alone (290 fF before) gave 0.78% at the low-supply crossing and 0.75% at ss. Fix: the hold timer of 395 fF and a mirror branch of 80 uA into sixteen DAC units and cascodes, the same current density with twice the gm. The line is then within 0.05 to 0.2 mV of the diode when the bypass opens 50 to 74 ns after en, and the error is at most 0.75% at every crossing (docs/design.md, The crossings), for 41 uA more supply current at tt_27C_1v80 (2.354 against 2.313 mA, osc).
 
+## Model
+
+**Node slopes from a stepped input.** The first model bench took K and alpha from the slope of n1 through mid-supply, with the input n0 stepped in 50 ps and the latch input n5 held helping or fighting, and ran the model with the loop width from the stage's DC transfer (0.28 V). At tt_27C_1v80 it gave -5.8, +15.9 and +29.0% against the transistors at coarse 0, 15 and 31 (model bench on a working copy after commit 4f80039). The closed form from the same slopes was +1.9, +27.6 and +42.9%. Cause: a node leaves its rail well below its crossing slope, the more so at high current, where the switches and the input's own ramp set the start of the edge, so a slope at one instant does not give the time per edge. With n0 ramped over 50, 300, 450 and 600 ps at code 31 the fought delay of stage 0 went from 283 to 349 ps, and 300 ps gave exactly the ring's 397 MHz.
+
+**Delays with the latch fighting throughout.** The stage bench then let stage 7 drive n0, with n0 and n4 free as in the ring, and measured the delay of stage 0 from the crossing of n0 to that of n1. One eighth of the fought rate gave 147.4, 279.1 and 377.1 MHz at tt_27C_1v80 against 157.4, 295.9 and 397.3 MHz, 5.1 to 6.4% low at every code. Cause: in the ring the opposite node crosses at the same time as the node, so the latch lets go during the edge, while the bench held it fighting to the end. Fix: the latch of the model is a tanh of the opposite node whose width comes from the latch bench (0.40 V at tt_27C_1v80), which brought the model to -1.0, -1.5 and -1.3% at tt, -1.1, -0.9 and -1.3% at ss_n40C_1v62 and -4.2, -0.6 and -0.2% at ff_85C_1v98 (model bench on the same working copy). Not fixed: code 0 at ff_85C_1v98, where alpha is largest (0.18) and the release of the latch matters most, is 4.2% slow against the 3% of the row. There the latch input's current transfer is centred at 0.90 V against 0.82 V at tt, and the tanh that we fit to it over the whole sweep does not follow its shape near the rails, which is where the opposite node starts.
+
 ## Benches
 
 **Simulation too slow.** With a 2 ps step a 16 ns run took 32 CPU seconds, twice the 1 s per ns of the plan, because the step bounds ngspice's largest time step. Fix: a 10 ps step, which moved frequency by 0.006 MHz and every spacing by less than 0.005 degrees at code 10 (osc, tt_27C_1v80), and runs 2.9 times faster.
