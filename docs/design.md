@@ -65,6 +65,16 @@ The model bench (`benches/model.py`, in every CI run) takes K and D at each corn
 
 The bench does this at coarse 0, 15 and 31 with fine 8, and at fine 0 and 15 with coarse 15, then runs the model and the transistors at coarse 0, 15 and 31, fine 8, and prints the largest frequency error as model.freq_err_pct, which the row model_agreement holds at 3%.
 
+### Model against the transistors
+
+| Corner | K at coarse 0, 15, 31 (1/ns) | D at coarse 0, 15, 31 (V) | wL | Model against transistors at coarse 0, 15, 31 (MHz) | Error |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 1.40, 2.56, 3.42 | 2.47, 2.33, 2.28 | 0.43 V | 156.4/157.4, 292.3/295.8, 393.2/397.3 | -0.7, -1.2, -1.0% |
+| ss_n40C_1v62 | 1.08, 2.04, 2.69 | 2.25, 2.07, 2.03 | 0.48 V | 120.8/122.1, 235.2/237.3, 312.6/316.5 | -1.0, -0.9, -1.2% |
+| ff_85C_1v98 | 1.59, 3.01, 4.03 | 2.84, 2.61, 2.55 | 0.42 V | 174.2/181.1, 340.1/341.3, 460.0/459.8 | -3.8, -0.3, +0.05% |
+
+All from the model bench in CI c05d3f3. The row model_agreement is met at tt and ss and missed at ff_85C_1v98, where code 0 runs 3.8% slow (Design failures, Model). The closed form f = K Vsat / (2 (D + 2 Vsat)), with the latch fighting to the end of every edge, gives 5 to 10% less than the transistors, most at code 0, where alpha is largest. D changes little with the fine code (2.35 to 2.32 V from fine 0 to 15 at tt, coarse 15), as fine steps of 0.06 to 0.23% ask.
+
 ## Matching
 
 ### From equation (2) over all stages

@@ -110,7 +110,7 @@ The buffer entries come from the buffer study scripts that the buffer bench (`ma
 
 **Node slopes from a stepped input.** The first model bench took K and alpha from the slope of n1 through mid-supply, with the input n0 stepped in 50 ps and the latch input n5 held helping or fighting, and ran the model with the loop width from the stage's DC transfer (0.28 V). At tt_27C_1v80 it gave -5.8, +15.9 and +29.0% against the transistors at coarse 0, 15 and 31 (model bench on a working copy after commit 4f80039). The closed form from the same slopes was +1.9, +27.6 and +42.9%. Cause: a node leaves its rail well below its crossing slope, the more so at high current, where the switches and the input's own ramp set the start of the edge, so a slope at one instant does not give the time per edge. With n0 ramped over 50, 300, 450 and 600 ps at code 31 the fought delay of stage 0 went from 283 to 349 ps, and 300 ps gave exactly the ring's 397 MHz.
 
-**Delays with the latch fighting throughout.** The stage bench then let stage 7 drive n0, with n0 and n4 free as in the ring, and measured the delay of stage 0 from the crossing of n0 to that of n1. One eighth of the fought rate gave 147.4, 279.1 and 377.1 MHz at tt_27C_1v80 against 157.4, 295.9 and 397.3 MHz, 5.1 to 6.4% low at every code. Cause: in the ring the opposite node crosses at the same time as the node, so the latch lets go during the edge, while the bench held it fighting to the end. Fix: the latch of the model is a tanh of the opposite node whose width comes from the latch bench (0.40 V at tt_27C_1v80), which brought the model to -1.0, -1.5 and -1.3% at tt, -1.1, -0.9 and -1.3% at ss_n40C_1v62 and -4.2, -0.6 and -0.2% at ff_85C_1v98 (model bench on the same working copy). Not fixed: code 0 at ff_85C_1v98, where alpha is largest (0.18) and the release of the latch matters most, is 4.2% slow against the 3% of the row. There the latch input's current transfer is centred at 0.90 V against 0.82 V at tt, and the tanh that we fit to it over the whole sweep does not follow its shape near the rails, which is where the opposite node starts.
+**Delays with the latch fighting throughout.** The stage bench then let stage 7 drive n0, with n0 and n4 free as in the ring, and measured the delay of stage 0 from the crossing of n0 to that of n1. One eighth of the fought rate gave 147.4, 279.1 and 377.1 MHz at tt_27C_1v80 against 157.4, 295.9 and 397.3 MHz, 5.1 to 6.4% low at every code. Cause: in the ring the opposite node crosses at the same time as the node, so the latch lets go during the edge, while the bench held it fighting to the end. Fix: the latch of the model is a tanh of the opposite node whose width comes from the latch bench (0.40 V at tt_27C_1v80), which brought the model to -1.0, -1.5 and -1.3% at tt, -1.1, -0.9 and -1.3% at ss_n40C_1v62 and -4.2, -0.6 and -0.2% at ff_85C_1v98 (model bench on the same working copy). With the latch sweep taken to the full supply instead of 1.6 V the errors are -0.7, -1.2 and -1.0%, -1.0, -0.9 and -1.2%, and -3.8, -0.3 and +0.05% (model bench in CI c05d3f3). Not fixed: code 0 at ff_85C_1v98, where alpha is largest (0.18) and the release of the latch matters most, is 3.8% slow against the 3% of the row. There the latch input's current transfer is centred at 0.90 V against 0.82 V at tt, and the tanh that we fit to it over the whole sweep does not follow its shape near the rails, which is where the opposite node starts.
 
 ## Benches
 
