@@ -111,7 +111,7 @@ docs/aucro_core_bus.png: build/gds/aucro_core.gds tools/layout_png.py
 .DEFAULT_GOAL := osc
 SIGNOFF_CONFIG := signoff/aucro.toml
 
-.PHONY: osc headroom park crossing static sensitivity modulation model-bench mismatch200 buffer buffer-mismatch swing test check
+.PHONY: osc headroom park crossing static sensitivity modulation model-bench sweep mismatch200 buffer buffer-mismatch swing test check
 osc: venv netlists extraction
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) osc --corner tt_27C_1v80 --samples 0 --out build/signoff/osc
 
@@ -143,6 +143,12 @@ modulation: venv netlists extraction
 # K and D from the block benches, the model against the transistors
 model-bench: venv netlists extraction model
 	$(SIGNOFF) sim $(SIGNOFF_CONFIG) model --corner tt_27C_1v80 --samples 0 --out build/signoff/model
+
+# the model over every coarse and fine code at the three corners, with the
+# transistors at coarse 0, 15 and 31 beside it (outside CI); each corner
+# leaves sweep.csv and points.csv in its run folder
+sweep: venv netlists extraction model
+	$(SIGNOFF) sim $(SIGNOFF_CONFIG) sweep --samples 0 -j 3 --out build/signoff/sweep
 
 # the osc bench over 200 mismatch samples (outside CI)
 mismatch200: venv netlists extraction

@@ -72,6 +72,7 @@ make             # the osc bench at tt_27C_1v80: code, frequency, spacings, duty
 | `make netlists`, `make layout`, `make test` | cell netlists, build/gds/aucro_core.gds, pytest |
 | `make model` | build/model/aucro.osdi, the Verilog-A relaxation model compiled by OpenVAF, which the model bench runs |
 | `make model-bench` | the model bench at tt_27C_1v80: K and D from the block benches, the model against the transistors at coarse 0, 15 and 31 |
+| `make sweep` | the model over all 512 trim codes at the three corners, with the transistors at coarse 0, 15 and 31 beside it, in build/signoff/sweep (outside CI) |
 | `make headroom` | Vds minus Vdsat of every current source, cascode and mirror device at ss_n40C_1v62, coarse 31, fine 0 and 15, with the ring nodes at mid-supply, on the schematic |
 | `make extraction` | Magic's extraction of the drawn core (`signoff extract`), and build/pex/aucro_core.spice with its parallel fingers merged by `tools/merge_fingers.py`, which the whole-IP benches simulate |
 | `make node-caps` | the eight extracted ring-node capacitances of the drawn core and their spread |
