@@ -40,9 +40,12 @@ def sweep_deck(card, vdd, osdi, codes, marker):
         "* the host's reference as in the bench fixture, 10 uA with 10 Meg",
         "iref 0 iref 10u",
         "rref vdd iref 10meg",
-        f"ven en 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "* enable and trim pins through 1k, as the host drives them in the bench fixture",
+        f"ven enhost 0 pwl(0 0 1n 0 1.1n {vdd})",
+        "ren enhost en 1k",
     ]
-    lines += [f"v{pin} {pin} 0 0" for pin in ("c4", "c3", "c2", "c1", "c0", "f3", "f2", "f1", "f0")]
+    for pin in ("c4", "c3", "c2", "c1", "c0", "f3", "f2", "f1", "f0"):
+        lines += [f"v{pin} {pin}host 0 0", f"r{pin} {pin}host {pin} 1k"]
     lines += [
         "nmodel vdd 0 iref en c4 c3 c2 c1 c0 f3 f2 f1 f0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 aucro_va",
         *(f"cload{k} ph{k} 0 20f" for k in range(8)),

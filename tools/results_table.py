@@ -80,6 +80,9 @@ def table(config, values_csv, run):
             continue
         value, where, netlist = worst(row, measured[row["name"]])
         source = source_text(netlist, drawn)
+        # the model bench compares the Verilog-A model with the transistors
+        if row["figure"].startswith("model."):
+            source = f"model against {source}"
         lines.append(f"| {name} | {value:.4g} {row.get('unit', '')} | {limit_text(row)} | {where} | "
                      f"{source} | {state} | {run} |")
     return "\n".join(lines) + "\n"

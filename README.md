@@ -25,29 +25,29 @@ AUCRO is an eight-phase latch-coupled ring oscillator, a hard IP block on SKY130
 
 ## Results
 
-The run "CI c05d3f3" is `.ci/run` on a clean clone of commit c05d3f3 with an empty HOME on 8 cores, on 2026-12-26, which took 22.5 minutes and ended SIGNOFF OPEN for both configurations. In it the whole-IP benches simulate the drawn core from its extraction (capacitance only, 54 fF of wiring per ring node, parallel fingers merged by `tools/merge_fingers.py`) and the DACs, bias and buffers as schematics, and the model bench runs the Verilog-A model against them. signoff words every status "on the schematic" while any cell has no layout, so the Source column names what was extracted. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable.
+The run "CI 0bca5d8" is `.ci/run` on a clean clone of commit 0bca5d8 with an empty HOME on 8 cores, on 2026-12-26, which took 20.3 minutes and ended SIGNOFF OPEN for both configurations. In it the whole-IP benches simulate the drawn core from its extraction (capacitance only, 54 fF of wiring per ring node, parallel fingers merged by `tools/merge_fingers.py`) and the DACs, bias and buffers as schematics, and the model bench runs the Verilog-A model against them. signoff words every status "on the schematic" while any cell has no layout, so the Source column names what was extracted, and the model row names the model. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. Its figures are the same as those of CI c05d3f3. The commit after it changes the results tool, the by-hand sweep deck and text, and no circuit or CI bench. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable.
 
 | Row | Figure | Limit | Worst at | Source | Status | Run |
 |---|---|---|---|---|---|---|
-| function_tt | 303.3 MHz | 294 to 306 MHz | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| function | 304.5 MHz | 294 to 306 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| range_low | 181 MHz | at most 250 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| range_high | 316.5 MHz | at least 350 MHz | ss_n40C_1v62 | extracted aucro_core, other cells schematic | missed on the schematic | CI c05d3f3 |
-| fine_step_min | 0.06168 % | at least 0.05 % | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| fine_step_max | 0.2323 % | at most 0.3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| spacing | 0.8827 deg | at most 2 deg | tt_27C_1v80 sample 16 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| phase_noise | -96.02 dBc/Hz | at most -95 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| duty | 0.8539 % | at most 3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| startup | 35.59 ns | at most 50 ns | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| supply_current | 2.354 mA | at most 3 mA | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| model_agreement | 3.771 % | at most 3 % | ff_85C_1v98 | extracted aucro_core, other cells schematic | missed on the schematic | CI c05d3f3 |
-| phase_noise_stretch (stretch) | -96.02 dBc/Hz | at most -100 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | missed on the schematic (stretch) | CI c05d3f3 |
-| spacing_stretch (stretch) | 0.8827 deg | at most 1 deg | tt_27C_1v80 sample 16 | extracted aucro_core, other cells schematic | met on the schematic (stretch) | CI c05d3f3 |
-| range_low_fast_low_supply | 175.9 MHz | at most 250 MHz | ff_85C_1v98 vdd=1.62 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| range_high_slow_high_supply | 373.2 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
-| startup_frequency | 0.6059 % | at most 1 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI c05d3f3 |
+| function_tt | 303.3 MHz | 294 to 306 MHz | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| function | 304.5 MHz | 294 to 306 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| range_low | 181 MHz | at most 250 MHz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| range_high | 316.5 MHz | at least 350 MHz | ss_n40C_1v62 | extracted aucro_core, other cells schematic | missed on the schematic | CI 0bca5d8 |
+| fine_step_min | 0.06168 % | at least 0.05 % | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| fine_step_max | 0.2323 % | at most 0.3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| spacing | 0.8827 deg | at most 2 deg | tt_27C_1v80 sample 16 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| phase_noise | -96.02 dBc/Hz | at most -95 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| duty | 0.8539 % | at most 3 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| startup | 35.59 ns | at most 50 ns | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| supply_current | 2.354 mA | at most 3 mA | tt_27C_1v80 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| model_agreement | 3.771 % | at most 3 % | ff_85C_1v98 | model against extracted aucro_core, other cells schematic | missed on the schematic | CI 0bca5d8 |
+| phase_noise_stretch (stretch) | -96.02 dBc/Hz | at most -100 dBc/Hz | ff_85C_1v98 | extracted aucro_core, other cells schematic | missed on the schematic (stretch) | CI 0bca5d8 |
+| spacing_stretch (stretch) | 0.8827 deg | at most 1 deg | tt_27C_1v80 sample 16 | extracted aucro_core, other cells schematic | met on the schematic (stretch) | CI 0bca5d8 |
+| range_low_fast_low_supply | 175.9 MHz | at most 250 MHz | ff_85C_1v98 vdd=1.62 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| range_high_slow_high_supply | 373.2 MHz | at least 350 MHz | ss_n40C_1v62 vdd=1.98 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
+| startup_frequency | 0.6059 % | at most 1 % | ss_n40C_1v62 | extracted aucro_core, other cells schematic | met on the schematic | CI 0bca5d8 |
 
-Both planted faults of the whole IP ran in CI c05d3f3: pmos_diode_width was caught by duty, and buffer_wrong_node stays a listed miss, because the ph1 that it puts out of order leaves osc with no figure.
+Both planted faults of the whole IP ran in CI 0bca5d8: pmos_diode_width was caught by duty, and buffer_wrong_node stays a listed miss, because the ph1 that it puts out of order leaves osc with no figure.
 
 The phase-noise figure is an impulse-sensitivity estimate from charge injection and .noise at the switching point, not a periodic-noise analysis. It gave -96.3, -103.7 and -96.0 dBc/Hz at tt, ss and ff (ring terms -98.8, -117.2 and -103.1, shared terms -99.9, -103.9 and -97.0), with each starving gate line weighted by its own pushing gain. A 0.1% iref modulation at 1 MHz outside CI found the shared path 1.13 times stronger than the bench models it (docs/design.md, Phase noise). The spacing sigma over the 240 spacings of the 30 samples is 0.295 degrees.
 

@@ -75,7 +75,7 @@ The bench does this at coarse 0, 15 and 31 with fine 8, and at fine 0 and 15 wit
 
 All from the model bench in CI c05d3f3. The row model_agreement is met at tt and ss and missed at ff_85C_1v98, where code 0 runs 3.8% slow (Design failures, Model). The closed form f = K Vsat / (2 (D + 2 Vsat)), with the latch fighting to the end of every edge, gives 5 to 10% less than the transistors, most at code 0, where alpha is largest. D changes little with the fine code (2.35 to 2.32 V from fine 0 to 15 at tt, coarse 15), as fine steps of 0.06 to 0.23% ask.
 
-`make sweep` (outside CI) takes the same block figures at each corner and runs the model over all 512 trim codes in one ngspice session, then the transistors at coarse 0, 15 and 31, fine 8, and leaves sweep.csv and points.csv in each corner's run folder for the datasheet. On the tree of commit 1a5e8b7, before this paragraph and the pending row were written, it gave the same model frequencies as the model bench (156.4 and 393.2 MHz at coarse 0 and 31 at tt) and a coarse curve that rises at every step at every corner. Its fine codes are not to be trusted: the model's fine steps at the code nearest 300 MHz are 0.015 to 0.045% at tt, 0.032 to 0.054% at ss and 0.006 to 0.038% at ff, against 0.06 to 0.23% on the transistors (fine bench), because the fine current strengthens only the latch NMOS, which slows rising edges and speeds falling ones, and the model's one symmetric alpha averages that away. The fine steps in the datasheet therefore come from the fine bench.
+`make sweep` (outside CI) takes the same block figures at each corner and runs the model over all 512 trim codes in one ngspice session, then the transistors at coarse 0, 15 and 31, fine 8, and leaves sweep.csv and points.csv in each corner's run folder for the datasheet. On the tree of commit 1a5e8b7, before this paragraph and the pending row were written, it gave the same model frequencies as the model bench (156.4 and 393.2 MHz at coarse 0 and 31 at tt) and a coarse curve that rises at every step at every corner. Its fine codes are not to be trusted: the model's fine steps at the code nearest 300 MHz are 0.015 to 0.045% at tt, 0.032 to 0.054% at ss and 0.006 to 0.038% at ff, against 0.06 to 0.23% on the transistors (fine bench), because the fine current strengthens only the latch NMOS, which slows rising edges and speeds falling ones, and the model's one symmetric alpha averages that away. The fine steps in the datasheet therefore come from the fine bench. The sweep deck has since driven the model's enable and trim pins through 1k, as the bench fixture does. The model draws no current from them, and the new deck gave the same five frequencies to the last digit at coarse 0, 16 and 31 (fine 8) and at coarse 16 with fine 0 and 15, with the tt card of that run. The whole sweep was not rerun.
 
 ## Matching
 
