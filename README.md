@@ -25,7 +25,7 @@ AUCRO is an eight-phase latch-coupled ring oscillator, a hard IP block on SKY130
 
 ## Results
 
-The run "CI 0bca5d8" is `.ci/run` on a clean clone of commit 0bca5d8 with an empty HOME on 8 cores, on 2026-12-26, which took 20.3 minutes and ended SIGNOFF OPEN for both configurations. In it the whole-IP benches simulate the drawn core from its extraction (capacitance only, 54 fF of wiring per ring node, parallel fingers merged by `tools/merge_fingers.py`) and the DACs, bias and buffers as schematics, and the model bench runs the Verilog-A model against them. signoff words every status "on the schematic" while any cell has no layout, so the Source column names what was extracted, and the model row names the model. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. Its figures are the same as those of CI c05d3f3. The commit after it changes the results tool, the by-hand sweep deck and text, and no circuit or CI bench. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable.
+The run "CI 0bca5d8" is `.ci/run` on a clean clone of commit 0bca5d8 with an empty HOME on 8 cores, on 2026-12-26, which took 20.3 minutes and ended SIGNOFF OPEN for both configurations. In it the whole-IP benches simulate the drawn core from its extraction (capacitance only, 54 fF of wiring per ring node, parallel fingers merged by `tools/merge_fingers.py`) and the DACs, bias and buffers as schematics, and the model bench runs the Verilog-A model against them. signoff words every status "on the schematic" while any cell has no layout, so the Source column names what was extracted, and the model row names the model. The table was written by `tools/results_table.py` from that run's `build/signoff/aucro/spec/values.csv`. Its figures are the same as those of CI c05d3f3. The commit after it changes the results tool, the by-hand sweep deck and text, and no circuit or CI bench. The last three rows are the project's own: the supply crossings that the locked corners do not reach, and the frequency error after enable. The startup figures start with every core node at 0 V, the PMOS gate line too, but for the odd ring nodes of the skewed start, which start at the supply. In power-down that line sits near the supply, so an enable from power-down settles later than these figures.
 
 | Row | Figure | Limit | Worst at | Source | Status | Run |
 |---|---|---|---|---|---|---|
