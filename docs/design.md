@@ -198,7 +198,7 @@ The en pin switches the DAC outputs directly (on, onb), so the DACs charge the c
 | gate lines within 1% | 25.3 ns | 34.1 ns | 20.9 ns |
 | largest frequency error of a period from 50 ns after en | 0.43% | 0.61% | 0.29% |
 
-The cleared and skewed starts begin with every core node at 0 V, the PMOS gate line (vpd and vpc) too, but for the odd ring nodes of the skewed start, which start at the supply. In power-down that line sits near the supply, so an enable from power-down settles later than these figures.
+The cleared and skewed starts begin with every core node at 0 V, the PMOS gate line (vpd and vpc) too, but for the odd ring nodes of the skewed start, which start at the supply. In power-down no current reaches the coarse diode MNDC, so the coarse mirror MNMC is off, the closed bypass joins vpc to vpd, and the PMOS diode MPDC holds that line near the supply (read from the core netlist, not simulated). An enable from power-down therefore settles later than these figures.
 
 The frequency error is the row startup_frequency of signoff/aucro.toml, held at 1% at every corner. It is met at every corner, at worst 0.61% at ss, and at the crossings (The crossings). With the 40 uA branch and the 290 fF hold timer it was 0.89, 0.98 and 0.95% (startup (CI 50b721a)). Without the second timer the bypass opened when run rose and the error was 19.3% at tt (startup, `signoff sim` on commit 0f31772 with the first-cut core), and with a narrow bypass the line was still 4.8 mV off when the filter took over, which left 3.1% at ff (Design failures, Bias). run still rises before the gate lines have settled, which the ring tolerates (it settles within 36 ns) but the plan does not, so run_before_lines stays on the pending list.
 
